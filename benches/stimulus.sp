@@ -1,0 +1,23 @@
+* awaiq bench stimulus: clock, baseband and the modulator
+.include ../cells/awaiq.sp
+
+.param ckswing=0.2 ckcm=0.9 bbamp=0.2 bbcm=1.0
+.param ckhigh={ckcm+ckswing/2} cklow={ckcm-ckswing/2}
+
+* 2 GHz clock, 50 Ohm per line, starting at its mid level
+vckp ckpsource 0 pwl(0 {ckcm} 25p {ckhigh} 225p {ckhigh} 275p {cklow} 475p {cklow} 525p {ckhigh}) r=25p
+vckn cknsource 0 pwl(0 {ckcm} 25p {cklow} 225p {cklow} 275p {ckhigh} 475p {ckhigh} 525p {cklow}) r=25p
+rckp ckpsource ckp 50
+rckn cknsource ckn 50
+
+* baseband at 25 MHz, i = cos and q = sin, 100 Ohm per line
+vbbip bbipsource 0 sin({bbcm} {bbamp/2} 25meg 0 0 90)
+vbbin bbinsource 0 sin({bbcm} {bbamp/2} 25meg 0 0 270)
+vbbqp bbqpsource 0 sin({bbcm} {bbamp/2} 25meg 0 0 0)
+vbbqn bbqnsource 0 sin({bbcm} {bbamp/2} 25meg 0 0 180)
+rbbip bbipsource bbip 100
+rbbin bbinsource bbin 100
+rbbqp bbqpsource bbqp 100
+rbbqn bbqnsource bbqn 100
+
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn awaiq

@@ -1,0 +1,107 @@
+"""V_DS - V_dsat of every MOSFET under the bench's xdut, over a window of a transient.
+
+python3 -m meas.headroom RUN_FOLDER [START STOP]
+
+RUN_FOLDER is a run folder that `signoff sim` left (run.sp and cells.spice). The deck is
+run once more in RUN_FOLDER/headroom with a save and a measure for each device added,
+and the table goes to standard output as markdown. A device counts only while it carries
+at least a tenth of its largest current, so a switch that is off is not reported as
+crushed.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+# ngspice reports vds and vdsat of a pmos as positive magnitudes, and an nmos may conduct in reverse,
+# so the margin is taken on magnitudes
+DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+
+
+def subcircuits(text):
+    """{name: [instance lines]} and the lines outside any subcircuit."""
+    found, top, current = {}, [], None
+    for line in text.replace("\n+", " ").split("\n"):
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        first = words[0].lower()
+        if first == ".subckt":
+            current = found.setdefault(words[1].lower(), [])
+        elif first == ".ends":
+            current = None
+        elif first.startswith("x"):
+            (top if current is None else current).append(words)
+    return found, top
+
+
+def devices(text, root="xdut"):
+    """(path, model) of every kit MOSFET below the instance root."""
+    found, top = subcircuits(text)
+    result = []
+
+    def walk(words, path):
+        name = [word for word in words if "=" not in word][-1].lower()
+        if name in DEVICES:
+            result.append((f"m.{path}.m{name}", name))
+        for inner in found.get(name, []):
+            walk(inner, f"{path}.{inner[0].lower()}")
+
+    for words in top:
+        if words[0].lower() == root:
+            walk(words, root)
+    return result
+
+
+def deck(text, chosen, start, stop):
+    lines = [f"save @{path}[vds] @{path}[vdsat] @{path}[id]" for path, _ in chosen]
+    measures = ["tran"]
+    for index, (path, model) in enumerate(chosen):
+        measures += [
+            f"let current{index} = abs(@{path}[id])",
+            f"let margin{index} = abs(@{path}[vds]) - abs(@{path}[vdsat]) + 10 * (current{index} lt 0.1 * vecmax(current{index}))",
+            f"meas tran headroom{index} min margin{index} from={start} to={stop}",
+        ]
+    text = re.sub(r"(?im)^(save\s.*)$", lambda match: match[1] + "\n" + "\n".join(lines), text, count=1)
+    return re.sub(r"(?im)^(tran\s.*)$", lambda match: match[1] + "\n" + "\n".join(measures[1:]), text, count=1)
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    folder = Path(argv[1])
+    start, stop = (argv[2], argv[3]) if len(argv) > 3 else ("40n", "80n")
+    text = (folder / "run.sp").read_text()
+    cells = (folder / "cells.spice").read_text()
+    chosen = devices(text + "\n" + cells)
+    if not chosen:
+        print("error: no kit MOSFET found under xdut", file=sys.stderr)
+        return 1
+    work = folder / "headroom"
+    work.mkdir(exist_ok=True)
+    (work / "cells.spice").write_text(cells)
+    (work / "run.sp").write_text(deck(text, chosen, start, stop))
+    (work / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+    done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=work, capture_output=True, text=True,
+                          env=os.environ | {"SPICE_USERINIT_DIR": str(work)})
+    (work / "run.log").write_text(done.stdout + done.stderr)
+    values = {int(index): float(value) for index, value in re.findall(r"(?m)^headroom(\d+)\s*=\s*(\S+)", done.stdout)}
+    if done.returncode or len(values) != len(chosen):
+        print(f"error: ngspice gave {len(values)} of {len(chosen)} margins; see {work / 'run.log'}", file=sys.stderr)
+        return 1
+    print("| Device | Model | V_DS - V_dsat (mV) | 50 mV |")
+    print("|---|---|---|---|")
+    for index, (path, model) in sorted(enumerate(chosen), key=lambda pair: values[pair[0]]):
+        margin = values[index]
+        device = path[2:].rsplit(".", 1)[0].removeprefix("xdut.")
+        word = "off in the window" if margin > 5 else "met" if margin >= 0.05 else "missed"
+        print(f"| {device} | {model.removeprefix('sky130_fd_pr__')} | {1000 * margin:.0f} | {word} |" if margin <= 5 else
+              f"| {device} | {model.removeprefix('sky130_fd_pr__')} | - | {word} |")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
