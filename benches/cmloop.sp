@@ -108,5 +108,6 @@ else
 end
 echo "cm_error_state1_mv = $errone"
 echo "cm_error_state2_mv = $errtwo"
+rusage all
 .endc
 .end

@@ -127,5 +127,6 @@ echo "phase_margin_differential_neg_deg = $pmdmneg"
 echo "phase_margin_common_mid_deg = $pmcmmid"
 echo "phase_margin_differential_mid_deg = $pmdmmid"
 echo "phase_margin_deg = $&lowest"
+rusage all
 .endc
 .end

@@ -46,7 +46,8 @@ xmirrorp mirrorp gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=
 xmirrorn mirrorn gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 
 * mirror cascodes
-* a copy of the input device on the same gate holds the mirror drain at the clamped source
-xcascodep srcp inp mirrorp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-xcascoden srcn inn mirrorn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
+* gate on the input, so the mirror drain follows the clamped source
+* twice the input device's width keeps it saturated at slow
+xcascodep srcp inp mirrorp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+xcascoden srcn inn mirrorn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 .ends awaiq_gm
