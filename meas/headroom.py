@@ -1,6 +1,6 @@
 """V_DS - V_dsat of every MOSFET under the bench's xdut, over a window of a transient.
 
-python3 -m meas.headroom RUN_FOLDER [START STOP]
+python3 -m meas.headroom RUN_FOLDER [--window START STOP] [--under NAME ...]
 
 RUN_FOLDER is a run folder that `signoff sim` left (run.sp and cells.spice). The deck is
 run once more in RUN_FOLDER/headroom with a save and a measure for each device added,
@@ -9,6 +9,7 @@ at least a tenth of its largest current, so a switch that is off is not reported
 crushed.
 """
 
+import argparse
 import os
 import re
 import subprocess
@@ -69,14 +70,16 @@ def deck(text, chosen, start, stop):
 
 
 def main(argv):
-    if len(argv) < 2:
-        print(__doc__, file=sys.stderr)
-        return 2
-    folder = Path(argv[1])
-    start, stop = (argv[2], argv[3]) if len(argv) > 3 else ("40n", "80n")
+    parser = argparse.ArgumentParser(prog="meas.headroom", description="V_DS - V_dsat of every MOSFET of a bench run")
+    parser.add_argument("folder", type=Path)
+    parser.add_argument("--window", nargs=2, default=["40n", "80n"], metavar=("START", "STOP"))
+    parser.add_argument("--under", nargs="*", default=[], help="instances below xdut to report, such as xdivider")
+    args = parser.parse_args(argv[1:])
+    folder, (start, stop) = args.folder, args.window
     text = (folder / "run.sp").read_text()
     cells = (folder / "cells.spice").read_text()
-    chosen = devices(text + "\n" + cells)
+    chosen = [(path, model) for path, model in devices(text + "\n" + cells)
+              if not args.under or any(path.startswith(f"m.xdut.{name}.") for name in args.under)]
     if not chosen:
         print("error: no kit MOSFET found under xdut", file=sys.stderr)
         return 1

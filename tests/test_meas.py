@@ -68,3 +68,32 @@ def test_ripple_spur_known():
 def test_ripple_inverted_second_window_fails():
     with pytest.raises(RecordError):
         ripple(read(CASES / "ripple_inverted.txt", ["out"]), (40e-9, 120e-9), (140e-9, 220e-9))
+
+
+def test_ssb_command_prints_every_figure(capsys):
+    from meas import ssb as command
+
+    assert command.main(["ssb", str(CASES / "ssb_known.txt")]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert set(printed) == {"gain_db", "image_rejection_db", "carrier_dbc", "cim3_dbc", "wanted_margin_db", "idd_ma"}
+
+
+def test_ssb_command_fails_on_a_short_record(capsys):
+    from meas import ssb as command
+
+    assert command.main(["ssb", str(CASES / "ssb_truncated.txt")]) != 0
+    assert capsys.readouterr().out == ""
+
+
+def test_cpu_time_sums_every_analysis():
+    from meas.cputime import seconds
+
+    log = "Total analysis time (seconds) = 1.5\nother\nTotal analysis time (seconds) = 0.25\n"
+    assert seconds(log) == pytest.approx(1.75)
+
+
+def test_cpu_time_needs_the_report():
+    from meas.cputime import seconds
+
+    with pytest.raises(ValueError):
+        seconds("No. of Data Rows : 508\n")

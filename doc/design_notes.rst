@@ -1,0 +1,88 @@
+Design notes
+============
+
+Each entry is a failure met while building the first-cut transistor circuit, with its cause and the change that cured it. Figures are from the schematic, run with ``signoff sim`` at the corner named.
+
+Bias
+----
+
+Beta multiplier in triode at slow
+   The pfet_01v8 mirror of the beta multiplier needed about 1.44 V of source-gate voltage at slow with w = 4 and l = 2, which left its gate line at 0.18 V and the lower NMOS with 0.08 V across it. The mirror was widened to w = 16, l = 1, which lifts the line to 0.39 V.
+
+Divider bias current sagging at slow
+   ``ibn_div`` fell 4 % at 1.62 V and 10 % at 1.54 V, and the 100 us ramp took 8.3 us to settle, because the NMOS feeding the PMOS bias diode had only 0.3 V across it. The PMOS diode and its outputs were lengthened to l = 1 and widened, and the current now holds down to 1.50 V.
+
+Common-mode reference drop rising at low supply
+   At slow the drop ``vdd - vcm`` rose 3.5 % at 1.49 V because the NMOS under the reference resistor entered triode. It and its copies were widened from 25 um to 40 um, and the reference PMOS from 4 um to 6 um, which lowers the reference from 1.30 V to 1.25 V.
+
+Reference loop ringing
+   The loop that forces a source-gate voltage across the 25 kOhm reference resistor had 27 degrees of margin at 85 MHz with a 0.8 pF compensation capacitor, because the sink gates load it with about 2.5 pF. A 5 pF MIM with a 650 Ohm res_high_po in series now gives at least 76 degrees.
+
+Comparisons in ngspice control blocks
+   ngspice reads ``>`` inside ``let`` as an output redirect and stops with "ambiguous output redirect". The benches use ``gt`` and ``lt``.
+
+Divider
+-------
+
+Source followers do not fit at slow
+   The specification asks for source-follower outputs between the latches and the LO buffers. Three circuits with followers were simulated at slow (ss, -40 C, 1.62 V), and none kept the 50 mV of V_DS - V_dsat that the plan asks of every divider device.
+
+   #. Latch high level 0.2 V below vdd, an lvt follower and a standard-Vt buffer pair. The follower takes about 0.8 V and the pair about 0.75 V, which leaves the buffer tail 0.07 V while it carries only 0.52 of its 0.8 mA.
+   #. Latch loads returned to vdd, lvt followers (w = 32 um, 100 uA sinks) and an lvt buffer pair (w = 72 um). The follower needs 0.79 V at slow, since its threshold is 0.745 V with body effect, and the lvt pair 0.72 to 0.74 V, so the tail is left with -45 mV of margin. It dips another 40 mV at each LO crossing. One LO edge takes 190 ps because the 100 uA sink slews about 140 fF of pair gate, and the LO high level rises to 0.22 V below vdd.
+   #. Follower w = 64 um, pair w = 96 um, latch swing 0.4 V, buffer tails of wider l = 0.5 units with their own diode, and follower sinks kicked through MIM capacitors from the opposite latch node. The tail reaches 47 to 48 mV, but the LO edges take 185 ps and 135 ps, the LO delay moves by 0.21 ps/mV of supply against the 0.08 ps/mV budget, and the divider draws 3.30 mA at tt against 3.2 mA.
+
+   The divider therefore drives the buffer pairs straight from the latch load nodes. A shared latch load resistor puts the latch high level 0.2 V below vdd, which keeps the standard-Vt buffer pair out of triode. Every row is met with this divider. The followers stay open on the pending list. A follower whose body is tied to its source in an isolated p-well would gain about 0.2 V, but it was not tried.
+
+Small-swing state at fast
+   At 85 C the 20 um clock pair steered only about 80/20 of the tail current, so the held state leaked away and the divider settled at 0.15 V differential. The clock pair was widened to 48 um, the track and hold pairs to 16 um lvt, and the latch swing raised to 0.5 V.
+
+LO high level at fast
+   The LO high level at fast was 0.267 V below vdd, close to the 0.25 V bound, because the shared buffer resistor is low there while its current is fixed. The shared resistor was raised to about 420 Ohm (0.32 V at tt).
+
+Clock pair margin at slow
+   The clock pair had 59 mV of V_DS - V_dsat at slow because its bias level was high. The level resistor was raised, which moves the level about 75 mV lower at slow and gives 0.135 V of margin (0.060 V with the 400 mV clock).
+
+Clock coupling time constant
+   With the gate capacitance counted, the clock coupling decayed with 4.0 ns at slow against the 4 ns bound. The bias resistors were cut from 6.5 kOhm to 6 kOhm, giving 3.2 ns.
+
+Branch
+------
+
+CMFB pair in triode at slow
+   At slow the PMOS load gate sits 1.33 V below vdd, under the error pair's source, so a pair whose drain fed the load-gate diode was in triode and the output common mode sat 60 mV low. Both pair drains now go to small PMOS diodes, and the sense current is mirrored and pushed into the load gate.
+
+Load current not tracking the quad current
+   A load current set only by the CMFB pair, which is fed from ``ibn``, does not follow the quad current, which comes from ``ibp``. Replica devices on the sink gates now set the nominal load current and the pair only trims it. Drain-voltage differences of the replicas still leave the common mode 28 mV low at slow and 11 mV high at fast.
+
+Transconductor loop pole
+   A 50 uA level shifter driving about 2 pF of sink and mirror gates put a pole near 100 MHz against a crossover near 1 GHz. A 1 pF MIM now bypasses the shifter from the input drain to the sink gate, and the shifter current was cut to 30 uA, for 62 degrees.
+
+Transconductor loop margin lowest at zero input
+   The first loop bench broke the loop only at the input extremes, but the margin is lowest with no input (57 degrees at first). The zero-input cases are part of the bench and of its minimum.
+
+Output capacitance
+   With 140/0.5 PMOS loads the output carried 446 fF per side. The loads were cut to 70/0.25, giving 405 fF, still 25 fF over the 380 fF budget. The shorter loads have lower output resistance and less headroom at tt with a 400 mV input.
+
+CM loop margin
+   The CM loop first had 20 degrees of margin because the error pair's diode and tail poles sat near 400 to 500 MHz. The pair was shortened to 0.15 um, the diodes to 0.2 um, and the Miller capacitors raised to 30 fF each, for 61 to 69 degrees.
+
+Two-point AC sweep
+   ``ac lin 2`` in ngspice 45 returned one point here, so the gm bench sweeps ``ac dec`` and takes its figures with ``meas``.
+
+Whole modulator
+---------------
+
+Counter-IM3 at slow
+   The first whole-circuit run gave -40.2 dBc of counter-IM3 at slow, against -40 dBc. The mirror cascodes were in triode (V_DS - V_dsat of -68 mV) because the quad's common-source node falls to about 0.4 V when the switches need 0.9 V of V_GS. The cascodes were widened from 200 um to 400 um, which gives -55.8 dBc at slow, -49.0 dBc at tt and -47.1 dBc at fast. Wider switches (24 um) were tried first and made it worse (-35.7 dBc).
+
+PMOS headroom read from ngspice
+   ngspice reports ``vds`` and ``vdsat`` of a pfet_01v8 as positive magnitudes, so the first headroom table showed every PMOS as crushed. ``meas/headroom.py`` takes the margin on magnitudes.
+
+Thin margins
+------------
+
+Ripple spur at slow
+   The spur from 20 mV of square ripple is -40.3 dBc at slow, which meets the -40 dBc limit but misses the plan's -46 dBc budget. With the ripple applied to one block's supply at a time, the divider alone gives -41.1 dBc, while the bias alone and the two branches alone give -60 dBc. The lower sideband is the larger, and AM and PM parts are about equal. The LO buffers take their levels from vdd, so the quad's common-source node follows the ripple, and the mirror cascodes below it are in triode at slow. Raising the LO high level by 0.1 V gave -46.4 dBc but took counter-IM3 at slow to -41.1 dBc, and 32 um switches gave -43.4 dBc with counter-IM3 at -34.6 dBc, so neither was kept.
+
+Carrier feedthrough with mismatch
+   The worst of the 16 mismatch samples gives -26.3 dBc of carrier against -26 dBc. A hand estimate with a threshold mismatch of 5 mV um puts the transconductor's mirror pairs first, at about 3 mV of input-referred offset sigma, because they run at a low overdrive for headroom. The PMOS sources follow at about 1.3 mV. The estimate has not been checked by simulation.

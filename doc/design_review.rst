@@ -1,0 +1,89 @@
+Design review
+=============
+
+The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 7 27 32
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - A ripple bench of two runs can compare a clean run and a rippled run that settled in opposite divider states, so the spur reads +6 dBc on a working circuit.
+     - high
+     - One transient with a clean window, the ripple switched on, and a rippled window. The measurement fails if the wanted tone's phase moves by more than 10 degrees between windows. The clock starts at its mid level.
+     - ``benches/ripple.sp``, ``meas/sideband.py`` (``ripple``), ``tests/test_meas.py::test_ripple_inverted_second_window_fails``
+   * - 2
+     - The input device's body effect costs about 1.8 dB of Gm, and an uncascoded mirror copies the sink current with a signal-dependent ratio.
+     - medium
+     - Gain budgeted with eta. Mirror outputs cascoded to the level of the sink's drain.
+     - ``benches/gm.sp`` prints ``gm_r`` against ``gm_r_expected`` = 2 x follower gain; row ``conversion_gain`` of ``benches/ssb.sp`` at every corner
+   * - 3
+     - With the LO high level at vdd the ON switch is in triode at every output trough, and its common-source node loads the output.
+     - medium
+     - LO buffer high level about 0.3 V below vdd.
+     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window; slow headroom table in the README
+   * - 4
+     - The two halves of the transconductor loop share R, so the common mode has more loop gain than the differential mode, and a differential break overstates the margin.
+     - medium
+     - Break both sides in phase and in antiphase, at both input extremes, and report the lower margin.
+     - ``benches/gmloop.sp`` (both modes at +400, 0 and -400 mV, the zero-input case added because its margin is the lowest)
+   * - 5
+     - Source followers inside the latch loop leave no room for the clock pair and tail at slow.
+     - high
+     - Latches joined from their load nodes. Followers only feed the LO buffers.
+     - Rows ``function`` and ``function_clock_upper`` at slow; slow headroom table in the README
+   * - 6
+     - A beta-multiplier current falls at slow while R rises, so the sink current nearly vanishes at the input peak and the clamp loses gain.
+     - high
+     - I_B from a current that tracks 1/R, I_B R near 0.45 V at every corner, sinks with V_dsat under 0.1 V at peak current.
+     - Row ``counter_im3`` at slow; ``benches/gmloop.sp`` at both input extremes; ``benches/startup.sp`` prints ``ibr_v``. The model's ``ip1db_mv`` is not covered yet.
+   * - 7
+     - A clock that starts at one level leaves a 400 mV differential offset on the coupling capacitors, which skews I and Q early in the window.
+     - medium
+     - Coupling RC at most 4 ns at slow, and the bench clock starts at its mid level.
+     - ``benches/stimulus.sp``; row ``image_suppression`` at slow
+   * - 8
+     - The output CM node is high-impedance with a pole at 50 to 85 MHz, and a dominant pole at the PMOS gate would need 50 to 150 pF.
+     - medium
+     - Miller capacitors from each PMOS load gate to both outputs in equal parts.
+     - ``benches/cmloop.sp`` at every corner; row ``ripple_spur``
+   * - 9
+     - 0.15 ps/mV of LO delay sensitivity with 0.5 % of AM puts the ripple spur at -40.7 dBc.
+     - medium
+     - All causes budgeted together at -46 dBc, with 0.08 ps/mV of delay sensitivity at slow and 0.25 % of AM.
+     - ``benches/divider.sp`` prints ``lo_delay_ps_per_mv`` from a 100 ps vdd step; row ``ripple_spur``
+   * - 10
+     - The output carries switch and load drains, the MIM bottom plate and the route, about 165 fF per side rather than 100, so the gain at slow falls.
+     - medium
+     - Output capacitance budgeted device by device at 380 fF per side, R about 650 Ohm, I_B about 0.7 mA.
+     - Row ``conversion_gain`` at slow. The model's ``gain_error_db`` is not covered yet.
+   * - 11
+     - At the sizes the currents suggest, the input offset sigma is about 3.3 mV and about 15 % of 16-sample sets miss -26 dBc of carrier.
+     - medium
+     - Mirror devices about 160 um2 and PMOS sources about 90 um2, with the extra gate load inside the transconductor loop check.
+     - Rows ``carrier_feedthrough_mismatch`` and ``image_suppression_mismatch`` (16 seeds at tt)
+   * - 12
+     - Magic extracts one device per finger, which could take an ssb run to 19 minutes and a ripple run to 47.
+     - high
+     - Parallel fingers merged in the simulated extraction, each bench's CPU time in the README, CI under 60 minutes with the extracted core.
+     - Each bench prints ``cpu_s``, listed in the README. The extracted core is not built yet, so its CPU time is not covered yet.
+   * - R1
+     - The start-up row passes when the bias never starts, because a dead multiplier's steady leakage is also the record's final value. The 1/R current has the same gap.
+     - high
+     - Final values of every bias output, the 1/R current included, come from a separately solved live operating point, and a ramped run that does not end within 2 % of it fails.
+     - ``benches/startup.sp``; planted fault ``tests/faults/no_startup.patch``, which the row ``bias_startup`` must catch
+   * - R2
+     - A substitute extracted netlist holding half of Magic's capacitance can read 1.1 dB of gain too high at slow and can drop the LO-to-output coupling.
+     - medium
+     - The simulated extraction may only merge parallel devices, and must keep all of Magic's capacitance, node pair by node pair.
+     - Not covered yet, since the core is not drawn; the rule stands on the pending list as ``extracted_core_capacitance``
+   * - R3
+     - The benches drove the clock at 400 mV on each line, twice the specified differential swing, so a divider that fails with 200 mV on each line could ship.
+     - medium
+     - Sign-off benches run at 400 mV peak-to-peak differential (200 mV on each line), and 400 mV on each line is kept as an upper case.
+     - ``benches/stimulus.sp`` (``ckswing`` = 0.2 by default); rows ``function_clock_upper`` and ``image_suppression_clock_upper`` with ``ckswing`` = 0.4
