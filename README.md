@@ -24,10 +24,10 @@ All figures come from one `signoff run signoff/awaiq.toml` (`make test`) on the 
 | `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 49.03 |  |  | schematic |
 | `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 49.03 | 55.76 | 47.1 | schematic |
 | `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 0.8518 | 0.02543 | 1.695 | schematic |
-| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 114.7 | 108.1 | 102.4 | schematic |
+| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 114.7 | 108.1 | 102.5 | schematic |
 | `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 35.17 (worst of 16 samples) |  |  | schematic |
 | `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 103.4 | 98.94 | 99.45 | schematic |
-| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -109.1 | -102.8 | -96.81 | schematic |
+| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -109.1 | -102.8 | -96.86 | schematic |
 | `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -26.33 (worst of 16 samples) |  |  | schematic |
 | `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -49.03 | -55.76 | -47.1 | schematic |
 | `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.65 | -40.27 | -59.3 | schematic |
@@ -36,11 +36,11 @@ All figures come from one `signoff run signoff/awaiq.toml` (`make test`) on the 
 | `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 63.42 | 61.18 | 68.86 | schematic |
 | `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 60.13 | 60.91 | 60.07 | schematic |
 | `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3421 | 0.5865 | 0.2072 | schematic |
-| `image_suppression_stretch` | at least 35 dB | 114.7 | 108.1 | 102.4 | schematic |
+| `image_suppression_stretch` | at least 35 dB | 114.7 | 108.1 | 102.5 | schematic |
 | `image_suppression_mismatch_stretch` | at least 35 dB | 35.17 (worst of 16 samples) |  |  | schematic |
 | `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV |  |  |  | not built |
 | `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 49.78 | 55.04 | 47.96 | schematic |
-| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 106.4 | 101.5 | 122.7 | schematic |
+| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 106.4 | 101.8 | 122.7 | schematic |
 <!-- end of results -->
 
 The ripple spur at slow and the carrier feedthrough of the mismatch run meet their limits by less than 0.5 dB, and `doc/design_notes.rst` says why. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The open items, printed from `signoff/pending` at the end of every test run, include the divider's source followers, which the specification asks for and which are not in the circuit yet.
@@ -76,14 +76,14 @@ The spectrum above is the output of the ssb bench in the same run, on the schema
 
 | Bench | Circuit | CPU time at tt |
 |---|---|---|
-| ssb | whole modulator, 40 ns settling and a 40 ns coherent window | 9.6 s |
-| ripple | whole modulator, one 220 ns transient with a clean and a rippled window | 27.1 s |
-| cmloop | both branches, load and bias, loop broken at the centre tap | 0.34 s |
-| gmloop | one branch with load, loop broken at the sink gates in both modes at three inputs | 0.59 s |
-| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 2.9 s and 0.36 s |
+| ssb | whole modulator, 40 ns settling and a 40 ns coherent window | 21.2 s |
+| ripple | whole modulator, one 220 ns transient with a clean and a rippled window | 36.6 s |
+| cmloop | both branches, load and bias, loop broken at the centre tap | 0.59 s |
+| gmloop | one branch with load, loop broken at the sink gates in both modes at three inputs | 0.65 s |
+| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 5.1 s and 0.42 s |
 | divider, gm | block benches of the LO divider and the transconductor, run by hand | |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above. Loading the kit's models adds about 15 s of wall time to each run. The divider and gm benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`).
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with eight runs sharing the machine's eight cores. Alone on a core the ssb bench took 10 s and the ripple bench 27 s. Loading the kit's models adds about 15 s of wall time to each run. The whole `signoff run` took 1 minute 50 seconds of wall time on 8 cores. The divider and gm benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`).
 
 ## Files
 
