@@ -2,6 +2,7 @@
 .subckt awaiq_quad outp outn lop lon srcp srcn vss
 
 * switches
+* 16 um, since wider switches load the lo buffer and raised counter-IM3 at slow
 * drains inside, so the outputs see the smaller diffusion
 xswitchpp outp lop srcp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xswitchpn outn lon srcp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74

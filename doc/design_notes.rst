@@ -82,7 +82,14 @@ Thin margins
 ------------
 
 Ripple spur at slow
-   The spur from 20 mV of square ripple is -40.3 dBc at slow, which meets the -40 dBc limit but misses the plan's -46 dBc budget. With the ripple applied to one block's supply at a time, the divider alone gives -41.1 dBc, while the bias alone and the two branches alone give -60 dBc. The lower sideband is the larger, and AM and PM parts are about equal. The LO buffers take their levels from vdd, so the quad's common-source node follows the ripple, and the mirror cascodes below it are in triode at slow. Raising the LO high level by 0.1 V gave -46.4 dBc but took counter-IM3 at slow to -41.1 dBc, and 32 um switches gave -43.4 dBc with counter-IM3 at -34.6 dBc, so neither was kept.
+   The spur from 20 mV of square ripple is -40.3 dBc at slow, which meets the -40 dBc limit but misses the plan's -46 dBc budget. With the ripple applied to one block's supply at a time, the divider alone gives -41.1 dBc, while the bias alone and the two branches alone give -60 dBc. The spur sits beside the wanted tone (962.5 MHz is the larger side) and splits into about equal AM and PM parts, so the wanted signal is modulated, while the LO tones at 937.5 and 1062.5 MHz stay below -87 dBc. The divider's own delay sensitivity (0.0125 ps/mV at slow) accounts for only about -66 dBc of PM. The LO buffers take their levels from vdd, so the quad's common-source node follows the ripple. Four changes were tried at slow and none was kept:
+
+   #. LO high level raised by 0.1 V: -46.4 dBc, but counter-IM3 at slow moved to -41.1 dBc and the switch V_GD margin at fast fell to 23 mV.
+   #. Switches widened to 32 um: -43.4 dBc, with counter-IM3 at slow at -34.6 dBc.
+   #. Both: -43.9 dBc, with counter-IM3 at slow at -40.2 dBc.
+   #. Mirror cascodes widened to 600 um and 800 um: -39.7 dBc and -39.6 dBc, so the cascodes' triode at slow is not the cause.
+
+   The mechanism is not pinned down yet, and the row stays on the pending list against its budget.
 
 Carrier feedthrough with mismatch
    The worst of the 16 mismatch samples gives -26.3 dBc of carrier against -26 dBc. A hand estimate with a threshold mismatch of 5 mV um puts the transconductor's mirror pairs first, at about 3 mV of input-referred offset sigma, because they run at a low overdrive for headroom. The PMOS sources follow at about 1.3 mV. The estimate has not been checked by simulation.

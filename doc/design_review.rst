@@ -26,7 +26,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - With the LO high level at vdd the ON switch is in triode at every output trough, and its common-source node loads the output.
      - medium
      - LO buffer high level about 0.3 V below vdd.
-     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window; slow headroom table in the README
+     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window, and ``switch_vgd_margin_v``, the margin to an lvt threshold probe less 50 mV (at least 0.099 V, at fast, in the last run); ``doc/headroom_slow.md``
    * - 4
      - The two halves of the transconductor loop share R, so the common mode has more loop gain than the differential mode, and a differential break overstates the margin.
      - medium
@@ -36,7 +36,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - Source followers inside the latch loop leave no room for the clock pair and tail at slow.
      - high
      - Latches joined from their load nodes. Followers only feed the LO buffers.
-     - Rows ``function`` and ``function_clock_upper`` at slow; slow headroom table in the README
+     - Rows ``function`` and ``function_clock_upper`` at slow; ``doc/headroom_slow.md``. The latches are joined from their load nodes, but the followers in front of the LO buffers did not fit at slow and are not in the circuit yet (``divider_followers`` on the pending list).
    * - 6
      - A beta-multiplier current falls at slow while R rises, so the sink current nearly vanishes at the input peak and the clamp loses gain.
      - high
