@@ -21,9 +21,11 @@ xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 
 * reference loop
 * The loop holds xmp at the constant-gm current, so its source-gate voltage (about 1.25 V)
 * sits across xr2 and ref current is 1.25 V / R. Threshold and overdrive drifts of xmp cancel to 4 %.
+* copy of xm4, 13 uA
 xmirror gate pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.9 as=2.9 pd=20 ps=20
 * w/l 6 sets the reference near 1.25 V with the flattest drift
 xmp sense ref vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=1 ad=1.7 as=1.7 pd=12.6 ps=12.6
+* long 1:1 mirror, so its error stays out of the loop's set point
 xmd sense sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 xmm gate sense vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.2 as=1.2 pd=8.6 ps=8.6
 * vdsat under 0.15 V, ref is only 0.32 V above vss at slow

@@ -32,6 +32,7 @@ xloadp outp loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.25 nf=8 ad=10.15 a
 xloadn outn loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.25 nf=8 ad=10.15 as=12.688 pd=72.32 ps=90.4
 
 * miller capacitors, 30 fF to each output
+* sized for 61 degrees of cm loop margin at slow
 xmillerp outp loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xmillern outn loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 

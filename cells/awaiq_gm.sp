@@ -16,6 +16,7 @@ xinputp drainp inp clampp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29
 xinputn drainn inn clampn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
 
 * degeneration, two halves of 325 ohm
+* 650 ohm keeps the peak vin/r at 0.36 of i_b for 200 mV
 xdegenp clampp mid vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 xdegenn clampn mid vss sky130_fd_pr__res_high_po w=2.85 l=1.6
 
@@ -42,6 +43,7 @@ xsinkp clampp gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 
 xsinkn clampn gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 
 * mirror outputs, 1:1
+* same size and finger count as the sinks, so the copy ratio is exact
 xmirrorp mirrorp gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 xmirrorn mirrorn gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
 

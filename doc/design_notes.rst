@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first-cut transistor circuit, with its cause and the change that cured it. Figures are from the schematic, run with ``signoff sim`` at the corner named.
+Each entry is a failure met while building the first-cut transistor circuit, with its cause and the change that cured it. Figures are from the schematic, run with ``signoff sim`` at the corner named. The three follower attempts are the exception: their decks ran in ngspice directly, with the model header that ``signoff sim`` writes for each corner.
 
 Bias
 ----

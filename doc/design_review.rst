@@ -26,7 +26,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - With the LO high level at vdd the ON switch is in triode at every output trough, and its common-source node loads the output.
      - medium
      - LO buffer high level about 0.3 V below vdd.
-     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window, and ``switch_vgd_margin_v``, the margin to an lvt threshold probe less 50 mV (at least 0.099 V, at fast, in the last run); ``doc/headroom_slow.md``
+     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window, and ``switch_vgd_margin_v``, the margin to an lvt threshold probe less 50 mV (at least 0.099 V, at fast, in the ``signoff run`` whose figures the README gives); ``doc/headroom_slow.md``
    * - 4
      - The two halves of the transconductor loop share R, so the common mode has more loop gain than the differential mode, and a differential break overstates the margin.
      - medium
