@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: ssb test meas signoff cases plots results headroom clean
+.PHONY: ssb test meas signoff cases plots results headroom layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -35,6 +35,12 @@ headroom:
 	  echo "ss, -40 C, 1.62 V, 400 mV differential peak baseband, window 40 to 80 ns, divider and I branch (the Q branch is alike)."; echo; \
 	  $(PYTHON) -m meas.headroom build/headroom/spec/ssb/slow_bbamp_0.4 --under xdivider xbranchi; } > doc/headroom_slow.md.new
 	mv doc/headroom_slow.md.new doc/headroom_slow.md
+
+# drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/awaiq_branch.tcl < /dev/null
+	$(PYTHON) layout/merge_fingers.py build/layout/awaiq_branch.fingers.spice cells/awaiq_branch.sp awaiq_branch > build/layout/awaiq_branch.spice
 
 clean:
 	rm -rf build
