@@ -9,15 +9,4 @@
 xgm vdd vss inp inn srcp srcn gatep gaten gatep gaten ibp ibn awaiq_gm
 xquad outp outn lop lon srcp srcn vss awaiq_quad
 xcmfb vdd vss outp outn ctap vcm gatep gaten ibn awaiq_cmfb
-
-* estimated routes
-* sink gates, about 60 um of metal1 over the mirror pair
-cgatep gatep vss 8f
-cgaten gaten vss 8f
-* common-source nodes, cascode drains to the quad
-csrcp srcp vss 6f
-csrcn srcn vss 6f
-* outputs, quad drains, load drains and miller caps
-coutp outp vss 10f
-coutn outn vss 10f
 .ends awaiq_branch

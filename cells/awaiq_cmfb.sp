@@ -35,7 +35,4 @@ xloadn outn loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.25 nf=8 ad=10.15 a
 * sized for 61 degrees of cm loop margin at slow
 xmillerp outp loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xmillern outn loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
-
-* load gate route across both loads, with the miller bottom plates
-cloadgate loadgate vss 6f
 .ends awaiq_cmfb

@@ -33,9 +33,6 @@ xshiftsinkn shiftn ibn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1
 * 1 pF carries the sink gates at the loop's crossover, which the follower alone cannot
 xbypassp drainp shiftp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xbypassn drainn shiftn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-* bottom plates to substrate, not in the kit model
-cplatep shiftp vss 20f
-cplaten shiftn vss 20f
 
 * current sinks
 * 160 um2 for offset, vdsat under 0.1 V at 1.2 mA
