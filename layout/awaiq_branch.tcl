@@ -46,10 +46,10 @@ set resistors {
     degenn  2.85  1.6  xgm_clampn  xgm_mid
 }
 set capacitors {
-    bypassp  22.4  xgm_drainp  gatep
-    bypassn  22.4  xgm_drainn  gaten
     millerp  3.87  outp        xcmfb_loadgate
     millern  3.87  outn        xcmfb_loadgate
+    bypassp  22.4  xgm_drainp  gatep
+    bypassn  22.4  xgm_drainn  gaten
 }
 
 # spines in the side channels, innermost first; nets on neither side stay inside their band
@@ -206,24 +206,47 @@ proc reach {net x0 x1} {
     return [list $x0 $x1]
 }
 
+# the p and n halves of a differential net (outp and outn), which take one slot where they can
+proc partner {net} {
+    if {[regexp {^(.*)p$} $net -> stem]} {return ${stem}n}
+    if {[regexp {^(.*)n$} $net -> stem]} {return ${stem}p}
+    return ""
+}
+
 # first-fit slots for horizontal wires, {net x0 x1} each
 proc slots {wires} {
     set taken {}
     set result [dict create]
+    foreach wire $wires {
+        set span([lindex $wire 0]) [lrange $wire 1 2]
+    }
     foreach wire [lsort -real -index 1 $wires] {
-        lassign $wire net x0 x1
+        set net [lindex $wire 0]
+        if {[dict exists $result $net]} continue
+        set group [list $net]
+        set other [partner $net]
+        if {$other ne "" && [info exists span($other)]} {
+            lassign $span($net) x0 x1
+            lassign $span($other) y0 y1
+            if {$x0 > $y1 + 1.0 || $x1 < $y0 - 1.0} {lappend group $other}
+        }
         set slot 0
         while {1} {
             set free 1
-            foreach used $taken {
-                lassign $used other_slot other_x0 other_x1
-                if {$other_slot == $slot && $x0 < $other_x1 + 1.0 && $x1 > $other_x0 - 1.0} {set free 0}
+            foreach member $group {
+                lassign $span($member) x0 x1
+                foreach used $taken {
+                    lassign $used other_slot other_x0 other_x1
+                    if {$other_slot == $slot && $x0 < $other_x1 + 1.0 && $x1 > $other_x0 - 1.0} {set free 0}
+                }
             }
             if {$free} break
             incr slot
         }
-        lappend taken [list $slot $x0 $x1]
-        dict set result $net $slot
+        foreach member $group {
+            lappend taken [list $slot {*}$span($member)]
+            dict set result $member $slot
+        }
     }
     return $result
 }
@@ -552,18 +575,18 @@ set y [draw_row $plan [centered $plan] $y_gate 1 [expr {$y + 0.6}]]
 rect nwell [expr {-$half - 0.2}] $well_bottom [expr {$half + 0.2}] $well_top
 set core_top $y
 
-# mim capacitors outside the channels, bottom plates facing the spines
-set cap_y [dict create left [expr {$core_top * 0.55}] right [expr {$core_top * 0.55}]]
+# mim capacitors outside the channels from the top down, bottom plates facing the spines
+set cap_y [dict create left $core_top right $core_top]
 foreach {name size top_net bottom_net} $capacitors {
     set side [expr {[string index $name end] eq "p" ? "left" : "right"}]
     set sign [expr {$side eq "left" ? -1 : 1}]
     set cell [magic::gencell_makecell sky130::sky130_fd_pr__cap_mim_m3_1 w $size l $size]
     lassign [extent $cell m3] bx0 by0 bx1 by1
     lassign [extent $cell via3] vx0 vy0 vx1 vy1
-    set cy [dict get $cap_y $side]
+    set cy [expr {[dict get $cap_y $side] - $by1 - 1.5}]
     set cx [expr {$sign * ($channel + 3.0 + $bx1)}]
     place $cell $cx $cy [expr {$side eq "left" ? 0 : "h"}]
-    dict set cap_y $side [expr {$cy - $by1 - 4.0 - $size / 2.0}]
+    dict set cap_y $side [expr {$cy - $by1 - 3.0}]
 
     # bottom plate strip straight to its spine
     set strip_x [expr {$cx - $sign * ($vx0 + $vx1) / 2.0}]
