@@ -37,9 +37,11 @@ headroom:
 	mv doc/headroom_slow.md.new doc/headroom_slow.md
 
 # drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
+# magic crashes when HOME is unset
 layout:
 	rm -rf build/layout
-	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/awaiq_branch.tcl < /dev/null
+	mkdir -p build
+	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/awaiq_branch.tcl < /dev/null
 	$(PYTHON) layout/merge_fingers.py build/layout/awaiq_branch.fingers.spice cells/awaiq_branch.sp awaiq_branch > build/layout/awaiq_branch.spice
 
 clean:
