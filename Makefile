@@ -37,7 +37,7 @@ headroom:
 	mv doc/headroom_slow.md.new doc/headroom_slow.md
 
 # drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
-# magic crashes when HOME is unset
+# magic crashes without a HOME, so it is lent build/ where HOME is unset
 layout:
 	rm -rf build/layout
 	mkdir -p build

@@ -93,3 +93,29 @@ Ripple spur at slow
 
 Carrier feedthrough with mismatch
    The worst of the 16 mismatch samples gives -26.3 dBc of carrier against -26 dBc. A hand estimate with a threshold mismatch of 5 mV um puts the transconductor's mirror pairs first, at about 3 mV of input-referred offset sigma, because they run at a low overdrive for headroom. The PMOS sources follow at about 1.3 mV. The estimate has not been checked by simulation.
+
+Drawn core
+----------
+
+The figures in this section come from the extracted layout of awaiq_branch, built by ``make layout`` and run with ``signoff sim`` at the corner named, through a configuration that lists awaiq_branch in place of gm, quad and cmfb.
+
+Resistors lost in the flattened cell
+   Magic found the two res_high_po bodies but extracted no resistor from the cell that the script had flattened in the same session, so the merged netlist lacked both degeneration halves. The script now reads its own GDS back before extracting, as the checks do.
+
+Latch-up reach of the 25 um fingers
+   Magic's full rules (LU.2, LU.3) flagged the middle of the 25 um source and drain strips, which lay more than 15 um from the tap under each band. Every row now has a tap line along both edges of its diffusion, tied at the row ends to the band's tap.
+
+Tap line beside the gate contacts
+   With the tap line 0.55 um from the gate contact row, the poly contacts came within 0.235 um of the tap's P diffusion (licon.9). The line was moved to 0.65 um.
+
+LO lines shorted in the quad
+   The two quad rows face each other across the LO tracks and had their gate stubs at the same x, so the stubs of switchpn and switchnn overlapped and joined lop and lon. The upper row now drops its stubs from the outer fingers and the lower row from the inner ones. A strict mirror image of two crossing lines cannot be drawn, so each LO line instead reaches one switch over a short stub and the other over a long one, and each couples 0.32 fF to each output.
+
+Output tracks at different heights
+   First-fit slot assignment put the outp and outn tracks of the PMOS band in different slots. The p and n halves of a net now take one slot together wherever their spans leave room, which makes the output routes mirror images.
+
+One device per finger in the checks' extraction
+   signoff's own extraction keeps every finger as a device, 222 MOSFETs (8 of them shorted dummies) against 31 in the schematic, and the ssb bench at tt took 33.4 s of CPU with it against 7.8 s with the fingers merged. ``make layout`` therefore writes the netlist that is simulated with parallel fingers merged (``layout/merge_fingers.py``), each merged device carrying its finger count, and keeps every capacitor that Magic writes, 1313.9 fF in all, equal pair by pair to the checks' extraction.
+
+Wiring loads above their estimates
+   The extraction puts 44.6 fF of wiring on outp and 43.7 fF on outn against the 10 fF estimate, 75.6 fF and 71.1 fF on srcp and srcn against 6 fF, most of it between the cascode's source and drain columns, and 75.9 fF on the load gate against 6 fF. The ssb gain at tt is -0.10 dB against 1.16 dB for the schematic without wire loads, and the CM loop margin is 54.9, 51.1 and 62.5 degrees at tt, slow and fast, under the plan's 60 degrees at tt. No layout change has been tried for these yet. The quad beside the PMOS loads and a load gate wired on one side only are the first candidates when the core is redrawn for the reworked transconductor.
