@@ -1,5 +1,4 @@
-# awaiq_branch: transconductor, quad and cmfb of one channel, drawn from the kit's device generators
-# run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/awaiq_branch.tcl
+# run from the project root by make layout
 
 # devices: finger width and length in um, finger count, drain gate source
 # nets carry the schematic's names, with x1/n written x1_n
@@ -40,7 +39,7 @@ set devices {
     push           pfet_01v8     6     0.2   1   xcmfb_loadgate       xcmfb_sensedrain     vdd
 }
 
-# resistors (width, length, ends) and mim capacitors (side, top plate, bottom plate)
+# resistors (width, length, ends) and square mim capacitors (side, top plate, bottom plate)
 set resistors {
     degenp  2.85  1.6  xgm_clampp  xgm_mid
     degenn  2.85  1.6  xgm_clampn  xgm_mid
@@ -52,7 +51,8 @@ set capacitors {
     bypassn  22.4  xgm_drainn  gaten
 }
 
-# spines in the side channels, innermost first; nets on neither side stay inside their band
+# spines in the side channels, innermost first
+# a net on neither list stays inside its band
 set left_spines  {outp srcp gatep xgm_drainp xgm_clampp xgm_mirrorp inp xcmfb_sensedrain xcmfb_loadgate ibp ctap vdd vss}
 set right_spines {outn srcn gaten xgm_drainn xgm_clampn xgm_mirrorn inn xcmfb_referencedrain xcmfb_loadgate ibn vcm vdd vss}
 set ports {vdd vss inp inn lop lon outp outn ctap vcm ibp ibn}
@@ -64,6 +64,7 @@ set spine_width 0.4
 set spine_pitch 1.0
 set unit_gap 1.2
 set band_gap 1.5
+set resistor_gap 2.0
 
 set out build/layout
 file mkdir $out
@@ -136,7 +137,7 @@ proc fingers_cell {model width length count up} {
     set pitch [expr {($cx1 - 0.085 - $first) / $count}]
     set gate_y [expr {($py0 + $py1) / 2.0}]
     set cellcache($key) [dict create name $cell first $first pitch $pitch gate_y $gate_y \
-        near [expr {$up > 0 ? $dy0 - $gate_y : $gate_y - $dy1}] far [expr {$up > 0 ? $dy1 - $gate_y : $gate_y - $dy0}]]
+        far [expr {$up > 0 ? $dy1 - $gate_y : $gate_y - $dy0}]]
     return $cellcache($key)
 }
 
@@ -169,6 +170,7 @@ proc plan_row {tokens up} {
             }
             set same [expr {$model eq $last_model && $width == $last_width && $length == $last_length}]
             set heads_clear [expr {$length >= 0.26 || $gate eq $last_gate}]
+            # a contact column sits 0.145 um inside its diffusion's edge
             if {$same && $heads_clear && [lindex $nets 0] eq $last_net} {
                 set abut 1
             } else {
@@ -469,8 +471,9 @@ set half 0.0
 dict for {row plan} $plans {
     set half [expr {max($half, [lindex $plan 1] / 2.0 + 1.0)}]
 }
-set resistor_half 6.0
-set half [expr {max($half, $resistor_half)}]
+foreach {name width length low high} $resistors {
+    set half [expr {max($half, $width + $resistor_gap)}]
+}
 set k 0
 foreach net $left_spines {
     set spine(left,$net) [expr {-$half - 1.5 - $k * $spine_pitch}]
@@ -532,9 +535,10 @@ set points_up {}
 set points_down {}
 set k 0
 foreach {name width length low high} $resistors {
-    set cell [magic::gencell_makecell sky130::sky130_fd_pr__res_high_po_2p85 l $length nx 1 guard 0]
+    set generator sky130::sky130_fd_pr__res_high_po_[string map {. p} [format %.2f $width]]
+    set cell [magic::gencell_makecell $generator l $length nx 1 guard 0]
     lassign [extent $cell m1] mx0 my0 mx1 my1
-    set x [expr {($k == 0 ? -1 : 1) * ($width / 2.0 + 1.0)}]
+    set x [expr {($k == 0 ? -1 : 1) * ($width + $resistor_gap) / 2.0}]
     lappend resistor_cells $cell $x $my1 $low $high
     lappend points_down $low $x
     lappend points_up $high $x
