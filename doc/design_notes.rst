@@ -121,4 +121,4 @@ Wiring loads above their estimates
    The extraction puts 44.6 fF of wiring on outp and 43.7 fF on outn against the 10 fF estimate, 75.6 fF and 71.1 fF on srcp and srcn against 6 fF, most of it between the cascode's source and drain columns, and 75.9 fF on the load gate against 6 fF. The ssb gain at tt is -0.10 dB against 1.16 dB for the schematic without wire loads, and the CM loop margin is 54.9, 51.1 and 62.5 degrees at tt, slow and fast, under the plan's 60 degrees at tt. No layout change has been tried for these yet. The quad beside the PMOS loads and a load gate wired on one side only are the first candidates when the core is redrawn for the reworked transconductor.
 
 Carrier feedthrough with mismatch on the extracted core
-   With the extracted core in both branches, the 16-seed ssb run at tt gives -23.8, -24.6 and -24.9 dBc of carrier in three samples against -26 dBc, and 30.7 dB of image suppression at worst, where the schematic gave -26.3 dBc and 35.2 dB. The layout's own asymmetry adds -53.6 dBc of carrier at tt without mismatch, too little to explain the change. The extracted netlist lists its devices in another order than the schematic, so a seed need not give the same draw in both, and the offset sigma behind these samples is the one that the transconductor rework must lower. Nothing has been tried in the layout for it.
+   With the extracted core in both branches, the 16-seed ssb run at tt gives -23.8, -24.6 and -24.9 dBc of carrier in three samples against -26 dBc, and 30.7 dB of image suppression at worst, where the schematic gave -26.3 dBc and 35.2 dB. The layout's own asymmetry adds -53.6 dBc of carrier at tt without mismatch, too little to explain the change. The extracted netlist lists its devices in another order than the schematic, so a seed need not give the same draw in both. These samples come from the offset sigma that finding C1 of the design review asks to lower, and nothing has been tried in the layout for it.
