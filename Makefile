@@ -5,7 +5,7 @@ JOBS ?= 4
 SHORTEST := ssb startup cmloop gmloop biasloop
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 
-.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch clean
+.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -16,7 +16,7 @@ test: meas signoff
 meas:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
@@ -51,6 +51,14 @@ mismatch:
 	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 100 -j $(JOBS) --out build/mismatch
 	$(PYTHON) doc/mismatch.py build/mismatch "signoff sim signoff/awaiq.toml ssb --corner tt --samples 100" > doc/mismatch.md.new
 	mv doc/mismatch.md.new doc/mismatch.md
+
+# drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
+# magic crashes without a HOME, so it is lent build/ where HOME is unset
+layout:
+	rm -rf build/layout
+	mkdir -p build
+	HOME="$${HOME:-$(CURDIR)/build}" magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc layout/awaiq_branch.tcl < /dev/null
+	$(PYTHON) layout/merge_fingers.py build/layout/awaiq_branch.fingers.spice cells/awaiq_branch.sp awaiq_branch > build/layout/awaiq_branch.spice
 
 clean:
 	rm -rf build
