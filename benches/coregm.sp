@@ -1,8 +1,8 @@
 coregm: clamping loop of the extracted core, both sides broken between the level shifters and the sink gates
-* benches/coregm.py runs this deck in the run folder, beside the corner's header and core.spice,
-* the extracted awaiq_branch with its sink and mirror gates moved to gatep_gates and gaten_gates
+* benches/openloop.py runs this deck beside the corner's header and the extracted awaiq_branch,
+* whose sink and mirror gates it has moved to gatep_open and gaten_open
 .include header.spice
-.include core.spice
+.include opened.spice
 .include awaiq_bias.sp
 .include awaiq_load.sp
 
@@ -25,16 +25,16 @@ vlon lonsource 0 {vdd-0.75}
 rlop lopsource lop 50
 rlon lonsource lon 50
 
-xcore vdd 0 inp inn lop lon outp outn ctap vcm ibp_gmi ibn_cmi gatep gatep_gates gaten gaten_gates awaiq_branch_open
+xcore vdd 0 inp inn lop lon outp outn ctap vcm ibp_gmi ibn_cmi gatep gatep_open gaten gaten_open awaiq_branch
 xload outp outn ctap 0 awaiq_load
 
 * double injection at each break, so the shifter keeps the gates as its load
 * the voltage sources carry no dc, and the loop stays closed at dc
 vinjp injectp gatep dc 0 ac 0
-vsensep injectp gatep_gates dc 0
+vsensep injectp gatep_open dc 0
 iinjp 0 injectp dc 0 ac 0
 vinjn injectn gaten dc 0 ac 0
-vsensen injectn gaten_gates dc 0
+vsensen injectn gaten_open dc 0
 iinjn 0 injectn dc 0 ac 0
 
 .control
@@ -54,7 +54,7 @@ foreach polarity 1 0 -1
     alter @iinjn[acmag] = 0
     ac dec 40 1e5 2e10
     let sgn = cos($mode*pi/180)
-    let tvolt = -(v(gatep) + sgn*v(gaten))/(v(gatep_gates) + sgn*v(gaten_gates))
+    let tvolt = -(v(gatep) + sgn*v(gaten))/(v(gatep_open) + sgn*v(gaten_open))
     set voltplot = $curplot
     alter @vinjp[acmag] = 0
     alter @vinjn[acmag] = 0
@@ -93,7 +93,7 @@ foreach polarity 1 0 -1
 end
 
 let lowest = vecmin(margins)
-echo "phase_margin_deg = $&lowest"
+echo "figure phase_margin_deg = $&lowest"
 rusage all
 .endc
 .end

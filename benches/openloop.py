@@ -1,12 +1,12 @@
 """Runs a loop deck on a copy of the bench's netlist with a loop opened at a gate net.
 
-python3 benches/openloop.py DECK SUBCKT NET [NET ...]
+python3 benches/openloop.py DECK SUBCKT NET [NET ...] [--with FILE ...]
 
 Inside subcircuit SUBCKT of $SIGNOFF_NETLIST, the gate of every kit MOSFET on NET moves to
 NET_open, and both nets become ports at the end of the port list, in the order given. Every
 other element on NET, capacitors and resistors included, stays there, so the net's own load
 stays on the driving side. DECK is copied into $SIGNOFF_DIR beside header.spice and
-opened.spice and run in ngspice. Its lines that read 'figure NAME = VALUE' are printed as
+opened.spice, with the files given after --with, and run in ngspice. Its lines that read 'figure NAME = VALUE' are printed as
 'NAME = VALUE', with the deck's CPU time as cpu_s.
 """
 
@@ -69,10 +69,11 @@ def open_gates(text, subckt, nets):
 
 
 def main(argv):
-    if len(argv) < 4:
-        print("usage: openloop.py DECK SUBCKT NET [NET ...]", file=sys.stderr)
+    words, extra = (argv[:argv.index("--with")], argv[argv.index("--with") + 1:]) if "--with" in argv else (argv, [])
+    if len(words) < 4:
+        print("usage: openloop.py DECK SUBCKT NET [NET ...] [--with FILE ...]", file=sys.stderr)
         return 2
-    deck, subckt, nets = Path(argv[1]), argv[2], argv[3:]
+    deck, subckt, nets = Path(words[1]), words[2], words[3:]
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         netlist = Path(os.environ["SIGNOFF_NETLIST"]).read_text()
@@ -89,6 +90,8 @@ def main(argv):
     if header.resolve() != (folder / "header.spice").resolve():
         shutil.copy(header, folder / "header.spice")
     shutil.copy(deck, folder / "run.sp")
+    for name in extra:
+        shutil.copy(name, folder)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
     done = subprocess.run(["ngspice", "-b", "run.sp"], cwd=folder, capture_output=True, text=True,
                           env=os.environ | {"SPICE_USERINIT_DIR": str(folder)})
