@@ -20,7 +20,7 @@ vckn cknsource 0 pwl(0 0.9 25p {cklow} 225p {cklow} 275p {ckhigh} 475p {ckhigh} 
 rckp ckpsource ckp 50
 rckn cknsource ckn 50
 
-xdivider vdddiv 0 ckp ckn ibn loip loin loqp loqn awaiq_divider
+xdut vdddiv 0 ckp ckn ibn loip loin loqp loqn awaiq_divider
 
 * lo load, one switching quad on each of i and q
 * each lo line drives two switch gates plus 15 fF of route
@@ -113,6 +113,62 @@ if lo_high_v > 0 and lo_low > 0 and supply > 0
   print lo_high_v lo_swing_v lo_high_below_vdd_v
 else
   echo "divider: lo level measure failed"
+  let failed = failed + 1
+end
+
+* lo edges between -0.8 and +0.8 of the mean magnitude, slowest of the four mean edges
+* the mean magnitude ignores the overshoot that a max and min would pick up
+let edgeslowest = 0
+let edgecount = 0
+foreach line lo_i lo_q
+  let magnitude = -1
+  let linemagnitude = abs($line)
+  meas tran magnitude avg linemagnitude from=20n to=30n
+  let low = -0.8*magnitude
+  let high = 0.8*magnitude
+  let pass = 0
+  while pass lt 2
+    if pass = 0
+      set direction = rise
+      let first = low
+      let second = high
+    else
+      set direction = fall
+      let first = high
+      let second = low
+    end
+    let edgesum = 0
+    let edgefound = 0
+    let k = 1
+    while k <= 4
+      let tstart = -1
+      let tend = -1
+      meas tran tstart when $line=$&first $direction=$&k td=20n
+      if tstart gt 20n
+        meas tran tend when $line=$&second $direction=1 td=$&tstart
+      end
+      let edge = tend - tstart
+      if tstart gt 20n and tend gt tstart and edge lt 0.4n
+        let edgesum = edgesum + edge
+        let edgefound = edgefound + 1
+      end
+      let k = k + 1
+    end
+    if edgefound = 4
+      let edgemean = edgesum/4
+      if edgemean gt edgeslowest
+        let edgeslowest = edgemean
+      end
+      let edgecount = edgecount + 1
+    end
+    let pass = pass + 1
+  end
+end
+if edgecount = 4
+  let lo_edge_ps = edgeslowest*1e12
+  print lo_edge_ps
+else
+  echo "divider: lo edge measure failed"
   let failed = failed + 1
 end
 
