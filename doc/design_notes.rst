@@ -24,23 +24,64 @@ Comparisons in ngspice control blocks
 Divider
 -------
 
-Source followers do not fit at slow
-   The specification asks for source-follower outputs between the latches and the LO buffers. Three circuits with followers were simulated at slow (ss, -40 C, 1.62 V), and none kept the 50 mV of V_DS - V_dsat that the plan asks of every divider device.
+Source followers and buffer coupling
+   Each latch drives its LO buffer through a pair of lvt source followers, as the specification asks. The latches are joined from their load nodes, so the followers sit outside the loop. The follower outputs reach the buffer pair through 810 fF MIM capacitors, and 41 kOhm resistors hold the pair gates at a level 0.43 V below vdd. The coupling removes the follower's level shift of about 0.75 V at slow, which left no room for the buffer pair and tail in any DC-coupled circuit tried (entries below). The gates swing about 0.47 V around that level, close to the swing that the latch nodes gave them before, so the standard-Vt pair and its tail keep their old operating point.
+
+   Each follower is pulled down through 2.2 kOhm into a sink shared by the pair. The resistors put little capacitance on the outputs, and the shared sink sets the current, so it does not follow vdd. The latch loads return to vdd with a 0.6 V swing, because the followers and the coupling pass about 75 % of it. The latch tails and follower sinks take their bias through a 95 kOhm and 1.8 pF filter, because supply ripple reaches ``ibn`` through the bias block and those currents set the LO timing. The buffer tails stay on the unfiltered line, so the LO levels answer the supply as they did before.
+
+   The figures below come from the schematic. Headroom is taken with ``meas.headroom --under xdivider`` on ``signoff sim signoff/awaiq.toml ssb --corner slow``, the LO figures from ``signoff sim signoff/awaiq.toml divider``, and the spur from ``signoff sim signoff/awaiq.toml ripple --corner slow``.
+
+   ============================================  ==============  ==================
+   Figure                                        With followers  Without followers
+   ============================================  ==============  ==================
+   Least V_DS - V_dsat at slow, 200 mV clock     128 mV          128 mV
+   Least V_DS - V_dsat at slow, 400 mV clock     80 mV           52 mV
+   LO edge at slow (``lo_edge_ps``)              89.7 ps         91.0 ps
+   LO delay at slow (``lo_delay_ps_per_mv``)     -0.0121 ps/mV   -0.0125 ps/mV
+   I/Q phase at slow                             89.998 deg      89.997 deg
+   Divider current at tt                         3.40 mA         2.70 mA
+   Ripple spur at slow                           -40.37 dBc      -40.27 dBc
+   ============================================  ==============  ==================
+
+   The divider draws 0.2 mA more than the plan's 3.2 mA, most of it in the follower sinks.
+
+DC-coupled followers at slow
+   Four circuits fed the buffer pair straight from the followers, and none kept both the 50 mV headroom and the LO edges at slow. The fourth was run in ngspice directly with the model header that ``signoff sim`` writes for the corner, as were the circuits of the next three entries.
 
    #. Latch high level 0.2 V below vdd, an lvt follower and a standard-Vt buffer pair. The follower takes about 0.8 V and the pair about 0.75 V, which leaves the buffer tail 0.07 V while it carries only 0.52 of its 0.8 mA.
-   #. Latch loads returned to vdd, lvt followers (w = 32 um, 100 uA sinks) and an lvt buffer pair (w = 72 um). The follower needs 0.79 V at slow, since its threshold is 0.745 V with body effect, and the lvt pair 0.72 to 0.74 V, so the tail is left with -45 mV of margin. It dips another 40 mV at each LO crossing. One LO edge takes 190 ps because the 100 uA sink slews about 140 fF of pair gate, and the LO high level rises to 0.22 V below vdd.
-   #. Follower w = 64 um, pair w = 96 um, latch swing 0.4 V, buffer tails of wider l = 0.5 units with their own diode, and follower sinks kicked through MIM capacitors from the opposite latch node. The tail reaches 47 to 48 mV, but the LO edges take 185 ps and 135 ps, the LO delay moves by 0.21 ps/mV of supply against the 0.08 ps/mV budget, and the divider draws 3.30 mA at tt against 3.2 mA.
+   #. Latch loads returned to vdd, lvt followers (w = 32 um, 100 uA sinks) and an lvt buffer pair (w = 72 um). The follower needs 0.79 V at slow and the pair 0.72 to 0.74 V, so the tail is left with -45 mV. One LO edge takes 190 ps because the 100 uA sink slews about 140 fF of pair gate.
+   #. Follower w = 64 um, pair w = 96 um, latch swing 0.4 V and follower sinks kicked through MIM capacitors from the opposite latch node. The tail reaches 47 to 48 mV, but the LO edges take 185 ps and the LO delay moves by 0.21 ps/mV.
+   #. Followers and buffer pair with their bodies tied to their sources in isolated p-wells. The tie saves only 75 to 80 mV at slow, and each p-well adds an estimated 17 to 30 fF of junction capacitance to the follower output. With 32 um followers at 120 uA and a 48 um lvt pair the tail kept -16 mV. 64 um followers, a 96 um pair and 0.8 pF on the tail lifted it to 60 mV, but the LO edge took 140 ps against 91 ps.
 
-   The divider therefore drives the buffer pairs straight from the latch load nodes. A shared latch load resistor puts the latch high level 0.2 V below vdd, which keeps the standard-Vt buffer pair out of triode. Every row is met with this divider. The followers stay open on the pending list. A follower whose body is tied to its source in an isolated p-well would gain about 0.2 V, but it was not tried.
+Kicked follower sinks
+   Sinks whose gates were coupled through MIM capacitors from the opposite follower or latch node sped up the falling edges, but they also passed every vdd step to the sink gates. The LO delay then moved by 0.10 to 0.12 ps/mV, and the edges took 118 to 130 ps. Plain sinks and pull-down resistors replaced them.
+
+Mirror sinks on the coupled followers
+   With the coupling in place, 100 uA mirror sinks left the LO edge at 103 ps at slow. An ideal current source in their place gave 95 ps, so the sink's drain and overlap capacitance alone cost 8 ps. The sinks were replaced by pull-down resistors.
+
+Pull-down resistors to vss
+   4.3 kOhm pull-downs to vss gave 90 ps edges, but their current follows the follower level and so vdd. The LO delay moved by 0.028 ps/mV, and the ripple spur at slow rose to -39.1 dBc against the -40 dBc limit. The resistors now return to a shared sink, whose current holds still.
+
+Buffer pair not fully switched
+   With the 0.5 V latch swing the coupled gates swung only 0.35 V, so the off device of the buffer pair leaked and the LO high level sat 10 mV lower. The quad's common-source node followed it down, and the ripple spur at slow read -39.4 dBc. The latch swing was raised to 0.6 V, which restores the 0.47 V gate swing and the LO high level.
+
+Supply ripple on the latch bias
+   The spur at slow was still -40.06 dBc after the swing was raised. In the divider without followers, ideal latch tails took the spur from -40.27 to -41.7 dBc, which points at supply ripple on ``ibn`` moving the LO timing. Filtering the bias of the latch tails and follower sinks gives -40.37 dBc. Filtering the buffer tails as well gave -39.4 to -39.6 dBc, because their current ripple offsets part of the LO level ripple, so they stay on ``ibn``. The filter capacitor was grown from 0.45 pF to 1.8 pF, because the drains couple the supply into the filtered node through their overlap capacitance.
+
+Hold pair at ss, 1.62 V, 85 C
+   With the 0.6 V swing, lvt track and hold pairs kept only 16 mV of V_DS - V_dsat at this crossing, since the on device of the hold pair sits a swing below its gate. Standard-Vt pairs keep 58 mV there, with the follower sink now the lowest device, and 75 mV at ff, 1.62 V, 85 C.
+
+Mismatch samples moved
+   The divider now holds more devices ahead of the branches in the netlist, and the kit's mismatch draws are taken in instance order, so each of the 16 fixed seeds now gives the branches new offsets. With the seeds unchanged, ``carrier_feedthrough_mismatch`` reads -25.08 dBc at sample 10 against the -26 dBc limit, and ``image_suppression_mismatch`` 32.94 dB at sample 7. With the divider's own mismatch set to zero in sample 10 the carrier reads -25.02 dBc, so the miss comes from the transconductor offsets described under Carrier feedthrough with mismatch, not from the divider. The divider's own I/Q phase spread over the 16 seeds of its bench is 0.60 degrees sigma, against 0.65 degrees before.
 
 Small-swing state at fast
-   At 85 C the 20 um clock pair steered only about 80/20 of the tail current, so the held state leaked away and the divider settled at 0.15 V differential. The clock pair was widened to 48 um, the track and hold pairs to 16 um lvt, and the latch swing raised to 0.5 V.
+   At 85 C the 20 um clock pair steered only about 80/20 of the tail current, so the held state leaked away and the divider settled at 0.15 V differential. The clock pair was widened to 48 um, the track and hold pairs to 16 um lvt, and the latch swing raised to 0.5 V. The pairs are now 12 um standard-Vt with a 0.6 V swing, and 8 um pairs lose the state at ff, 1.62 V, 85 C.
 
 LO high level at fast
    The LO high level at fast was 0.267 V below vdd, close to the 0.25 V bound, because the shared buffer resistor is low there while its current is fixed. The shared resistor was raised to about 420 Ohm (0.32 V at tt).
 
 Clock pair margin at slow
-   The clock pair had 59 mV of V_DS - V_dsat at slow because its bias level was high. The level resistor was raised, which moves the level about 75 mV lower at slow and gives 0.135 V of margin (0.060 V with the 400 mV clock).
+   The clock pair had 59 mV of V_DS - V_dsat at slow because its bias level was high. The level resistor was raised, which moves the level about 75 mV lower at slow and gives 0.135 V of margin (0.060 V with the 400 mV clock). With the latch loads now returned to vdd the margin is 156 mV (80 mV with the 400 mV clock).
 
 Clock coupling time constant
    With the gate capacitance counted, the clock coupling decayed with 4.0 ns at slow against the 4 ns bound. The bias resistors were cut from 6.5 kOhm to 6 kOhm, giving 3.2 ns.
