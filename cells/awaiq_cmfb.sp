@@ -17,10 +17,10 @@ xreferencediode referencedrain referencedrain vdd vdd sky130_fd_pr__pfet_01v8 w=
 * the sense current is pushed into the load gate, so a high centre tap lowers the load current
 xpush loadgate sensedrain vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=0.2 ad=1.74 as=1.74 pd=12.58 ps=12.58
 
-* replica of the quad current, 30 uA each side
-* differential signal cancels in the sum
-xreplicap loadgate gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
-xreplican loadgate gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.4 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16
+* replica of the quad current, 28 uA each side
+* 1/25 of a sink, differential signal cancels in the sum
+xreplicap loadgate gatep vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.45 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
+xreplican loadgate gaten vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.45 nf=2 ad=5.22 as=10.44 pd=36.58 ps=73.16
 
 * load gate diode, 2.5 um against the loads' 8.75 um fingers
 * carries the replica current less the trim, 25 uA

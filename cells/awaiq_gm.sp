@@ -2,54 +2,65 @@
 .subckt awaiq_gm vdd vss inp inn srcp srcn gatep gaten shiftp shiftn ibp ibn
 
 * pmos bias diode
-* narrower than a source finger, so 50 uA gives 0.7 mA at the sources' lower drain voltage
-xpdiode ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=12.4 l=0.5 ad=3.596 as=3.596 pd=25.38 ps=25.38
+* same length as the sources, 50 uA gives 0.7 mA at 14.7 times the width
+xpdiode ibp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
 
 * pmos sources
-* 91 um2 for offset, vdsat 0.22 V at 0.7 mA
-xsourcep drainp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=182 l=0.5 nf=14 ad=26.39 as=30.16 pd=186.06 ps=212.64
-xsourcen drainn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=182 l=0.5 nf=14 ad=26.39 as=30.16 pd=186.06 ps=212.64
+* 544 um2 for offset, vdsat 0.16 V at 0.7 mA
+xsourcep drainp ibp vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
+xsourcen drainn ibp vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
 
 * input devices
-* lvt and wide, so the clamped source stays near 0.35 V
-xinputp drainp inp clampp vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
-xinputn drainn inn clampn vss sky130_fd_pr__nfet_01v8_lvt w=200 l=0.5 nf=8 ad=29 as=36.25 pd=202.32 ps=252.9
+* lvt, long and wide, so the clamped source stays near 0.31 V at slow
+xinputp drainp inp clampp vss sky130_fd_pr__nfet_01v8_lvt w=284 l=0.71 nf=8 ad=41.18 as=51.475 pd=286.32 ps=357.9
+xinputn drainn inn clampn vss sky130_fd_pr__nfet_01v8_lvt w=284 l=0.71 nf=8 ad=41.18 as=51.475 pd=286.32 ps=357.9
 
 * degeneration, two halves of 325 ohm
 * 650 ohm keeps the peak vin/r at 0.36 of i_b for 200 mV
-xdegenp clampp mid vss sky130_fd_pr__res_high_po w=2.85 l=1.6
-xdegenn clampn mid vss sky130_fd_pr__res_high_po w=2.85 l=1.6
+* wide, so the contact heads set less of the i/q gain mismatch
+xdegenp clampp mid vss sky130_fd_pr__res_high_po w=5.7 l=4.42
+xdegenn clampn mid vss sky130_fd_pr__res_high_po w=5.7 l=4.42
 
 * level shifters
 * short lvt keeps the input drain low enough for the pmos source at 1.62 V
-xshiftp vdd drainp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xshiftn vdd drainn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* 30 uA, three units of the cmfb bias diode
-* more current raises the follower's pole-zero pair and costs loop margin
-xshiftsinkp shiftp ibn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
-xshiftsinkn shiftn ibn vss vss sky130_fd_pr__nfet_01v8 w=6 l=1 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16
+xshiftp vdd drainp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xshiftn vdd drainn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+* 90 uA, nine units of the cmfb bias diode
+* the follower carries the sink gate current, so less of it is taken from the input device
+xshiftsinkp shiftp ibn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
+xshiftsinkn shiftn ibn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * follower bypass
-* 1 pF carries the sink gates at the loop's crossover, which the follower alone cannot
-xbypassp drainp shiftp sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xbypassn drainn shiftn sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
+* 5 pF carries the sink gates at the loop's crossover, and sets its margin
+xbypassp drainp shiftp sky130_fd_pr__cap_mim_m3_1 w=50.1 l=50.1
+xbypassn drainn shiftn sky130_fd_pr__cap_mim_m3_1 w=50.1 l=50.1
 * bottom plates to substrate, not in the kit model
-cplatep shiftp vss 20f
-cplaten shiftn vss 20f
+cplatep shiftp vss 100f
+cplaten shiftn vss 100f
 
 * current sinks
-* 160 um2 for offset, vdsat under 0.1 V at 1.2 mA
-xsinkp clampp gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
-xsinkn clampn gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+* standard vt, which matches 1.6 times better than lvt for its area
+* 405 um2 for offset, vdsat 0.06 V at 1.1 mA
+xsinkp clampp gatep vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.45 nf=36 ad=130.5 as=137.75 pd=910.44 ps=961.02
+xsinkn clampn gaten vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.45 nf=36 ad=130.5 as=137.75 pd=910.44 ps=961.02
 
 * mirror outputs, 1:1
 * same size and finger count as the sinks, so the copy ratio is exact
-xmirrorp mirrorp gatep vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
-xmirrorn mirrorn gaten vss vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.4 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+xmirrorp mirrorp gatep vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.45 nf=36 ad=130.5 as=137.75 pd=910.44 ps=961.02
+xmirrorn mirrorn gaten vss vss sky130_fd_pr__nfet_01v8 w=900 l=0.45 nf=36 ad=130.5 as=137.75 pd=910.44 ps=961.02
 
 * mirror cascodes
-* gate on the input, so the mirror drain follows the clamped source
-* twice the input device's width keeps it saturated at slow
-xcascodep srcp inp mirrorp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
-xcascoden srcn inn mirrorn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.5 nf=16 ad=58 as=65.25 pd=404.64 ps=455.22
+* gate on a fixed bias, so the mirror drain sits near 0.16 V whatever the input
+* short lvt for the lowest vdsat under the quad's common-source node at slow
+xcascodep srcp cascbias mirrorp vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.25 nf=16 ad=58 as=65.25 pd=404.6 ps=455.2
+xcascoden srcn cascbias mirrorn vss sky130_fd_pr__nfet_01v8_lvt w=400 l=0.25 nf=16 ad=58 as=65.25 pd=404.6 ps=455.2
+
+* cascode bias
+* 50 uA, a copy of the bias diode, so it tracks 1/r
+xcbsource cascbias ibp vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+* cascode replica at the cascodes' current density
+xcbreplica cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
+* 3.2 kOhm, 50 uA puts the replica source and the mirror drains at 0.16 V at every corner
+xcbres cbfoot vss vss sky130_fd_pr__res_high_po w=1.41 l=12.68
+xcbcap cascbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends awaiq_gm
