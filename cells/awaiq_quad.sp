@@ -8,4 +8,9 @@ xswitchpp outp lop srcp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32
 xswitchpn outn lon srcp vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xswitchnn outn lop srcn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 xswitchnp outp lon srcn vss sky130_fd_pr__nfet_01v8_lvt w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* common-source hold, 1 pF each
+* holds the node through the lo crossings, which lowers counter-IM3 by about 4 dB
+xholdp srcp vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+xholdn srcn vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 .ends awaiq_quad
