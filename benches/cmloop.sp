@@ -80,6 +80,15 @@ foreach state 1 2
   if ugf > 0
     let pm = 180 + phx
   end
+
+  * a loop gain at dc that is not positive and above 1 is a wrong sign or a dead operating point
+  let dcreal = real(tloop[0])
+  if dcreal le 0
+    let pm = -1
+  end
+  if gain[0] lt 1
+    let pm = -1
+  end
   let dcgain = db(gain[0])
   let ugfmhz = ugf/1e6
   echo "state $state: dc gain $&dcgain dB, unity gain $&ugfmhz MHz, margin $&pm deg"

@@ -48,11 +48,25 @@ iinjn 0 injectn dc 0 ac 0
 .control
 set num_threads=1
 
+* i_b r from the transconductor's own source current at zero input and its own degeneration
+* the degeneration is read at +400 mV, where it carries current
+set ibsourceset = -1
+set rdegenset = -1
+
 * common mode (0) and differential (180), at +400, 0 and -400 mV
 * the margin is lowest near zero input, so that case is included in the minimum
 foreach polarity 1 0 -1
   alter vinp dc = 1.0 + $polarity*0.2
   alter vinn dc = 1.0 - $polarity*0.2
+  op
+  if $polarity = 1
+    let rdegen = (v(xgm.clampp) - v(xgm.clampn))/@r.xgm.xdegenp.rbody[i]
+    set rdegenset = "$&rdegen"
+  end
+  if $polarity = 0
+    let ibsource = abs(@m.xgm.xsourcep.msky130_fd_pr__pfet_01v8[id])
+    set ibsourceset = "$&ibsource"
+  end
   foreach mode 0 180
     alter @vinjp[acmag] = 1
     alter @vinjn[acmag] = 1
@@ -84,6 +98,15 @@ foreach polarity 1 0 -1
     let pm = -1
     if ugf > 0
       let pm = 180 + phx
+    end
+
+    * a loop gain at dc that is not positive and above 1 is a wrong sign or a dead operating point
+    let dcreal = real(tloop[0])
+    if dcreal le 0
+      let pm = -1
+    end
+    if gain[0] lt 1
+      let pm = -1
     end
     let dcgain = db(gain[0])
     let ugfmhz = ugf/1e6
@@ -127,6 +150,13 @@ echo "phase_margin_differential_neg_deg = $pmdmneg"
 echo "phase_margin_common_mid_deg = $pmcmmid"
 echo "phase_margin_differential_mid_deg = $pmdmmid"
 echo "phase_margin_deg = $&lowest"
+let ibsource = $ibsourceset
+let rdegen = $rdegenset
+let ibr = ibsource*rdegen
+let ibma = 1000*ibsource
+echo "ib_ma = $&ibma"
+echo "degeneration_ohm = $&rdegen"
+echo "ib_r_v = $&ibr"
 rusage all
 .endc
 .end
