@@ -52,22 +52,76 @@ CMFB pair in triode at slow
    At slow the PMOS load gate sits 1.33 V below vdd, under the error pair's source, so a pair whose drain fed the load-gate diode was in triode and the output common mode sat 60 mV low. Both pair drains now go to small PMOS diodes, and the sense current is mirrored and pushed into the load gate.
 
 Load current not tracking the quad current
-   A load current set only by the CMFB pair, which is fed from ``ibn``, does not follow the quad current, which comes from ``ibp``. Replica devices on the sink gates now set the nominal load current and the pair only trims it. Drain-voltage differences of the replicas still leave the common mode 28 mV low at slow and 11 mV high at fast.
+   A load current set only by the CMFB pair, which is fed from ``ibn``, does not follow the quad current, which comes from ``ibp``. Replica devices on the sink gates now set the nominal load current and the pair only trims it. Drain-voltage differences of the replicas still leave the common mode 28 mV low at slow and 11 mV high at fast. With the standard-Vt replicas of the present sinks it is 14 mV low at slow and 15 mV high at fast (``cm_error_state1_mv`` of cmloop).
 
 Transconductor loop pole
-   A 50 uA level shifter driving about 2 pF of sink and mirror gates put a pole near 100 MHz against a crossover near 1 GHz. A 1 pF MIM now bypasses the shifter from the input drain to the sink gate, and the shifter current was cut to 30 uA, for 62 degrees.
+   A 50 uA level shifter driving about 2 pF of sink and mirror gates put a pole near 100 MHz against a crossover near 1 GHz. A 1 pF MIM now bypasses the shifter from the input drain to the sink gate, and the shifter current was cut to 30 uA, for 62 degrees. The larger sinks of the offset fix changed both values again (see "Clamping loop with the larger sinks").
 
 Transconductor loop margin lowest at zero input
    The first loop bench broke the loop only at the input extremes, but the margin is lowest with no input (57 degrees at first). The zero-input cases are part of the bench and of its minimum.
 
 Output capacitance
-   With 140/0.5 PMOS loads the output carried 446 fF per side. The loads were cut to 70/0.25, giving 405 fF, still 25 fF over the 380 fF budget. The shorter loads have lower output resistance and less headroom at tt with a 400 mV input.
+   With 140/0.5 PMOS loads the output carried 446 fF per side. The loads were cut to 70/0.25, giving 405 fF, still 25 fF over the 380 fF budget. The shorter loads have lower output resistance and less headroom at tt with a 400 mV input. The cascode and offset changes leave the output nodes as they were, so the 405 fF stands.
 
 CM loop margin
    The CM loop first had 20 degrees of margin because the error pair's diode and tail poles sat near 400 to 500 MHz. The pair was shortened to 0.15 um, the diodes to 0.2 um, and the Miller capacitors raised to 30 fF each, for 61 to 69 degrees.
 
 Two-point AC sweep
    ``ac lin 2`` in ngspice 45 returned one point here, so the gm bench sweeps ``ac dec`` and takes its figures with ``meas``.
+
+Mirror cascode in triode at slow
+   The mirror cascodes had their gates on the input, so they were saturated only while the quad's common-source node stayed above V_in - V_T, whatever their width. At slow with a 400 mV input that node averages 0.38 V and falls to 0.25 V at the peak current, while the mirror drain followed the clamped source from 0.12 to 0.47 V. The cascodes read -86 mV of V_DS - V_dsat and the mirrors 43 mV. The mirror current then followed the common-source node, and with it the LO levels and vdd, which gave the ripple spur at slow (see "Ripple spur at slow").
+
+   The cascode gates now sit on a fixed bias, ``cascbias``. A 50 uA copy of the PMOS bias diode feeds a cascode replica at the cascodes' current density and 3.2 kOhm of res_high_po under it. The current tracks 1/R, so the mirror drains sit at 0.16 V at every corner. The cascodes were shortened to 0.25 um for a lower V_dsat. With a 400 mV input at slow the cascodes keep 85 mV and the mirrors 71 mV, and the lowest margin of the branch is 68 mV on the PMOS loads (``python3 -m meas.headroom`` on the run ``signoff sim signoff/awaiq.toml ssb --corner slow --at bbamp=0.4``). With 200 mV the lowest is 85 mV, on the mirrors.
+
+Counter-IM3 with a 400 mV input
+   Counter-IM3 at slow with a 400 mV input went from -45.7 to -34.9 dBc, while the rows, with 200 mV, stay at -48.5 dBc or lower at every corner. Two causes add. The larger sink and mirror gates of the offset fix are charged partly through the bypass capacitor from the input device's drain (see "Clamping loop with the larger sinks"), and at 72 % modulation the sink's gate voltage is strongly curved, so the sink current's own third harmonic is -38 dB, against -46 dB in the first circuit. The fixed cascode adds a copy error, because the mirror drain stays at 0.16 V while the sink's drain, the clamped source, swings from 0.13 to 0.47 V and the sink runs about 80 mV from its saturation edge at the negative peak. The copy error's third harmonic is -44 dB. The LO level does not set it, since a 0.1 V higher LO high level gives -34.8 dBc. The harmonics and that case come from the run's deck rerun in ngspice, with the device currents saved or the shared LO load shortened. The gain at slow is 0.36 dB at 400 mV against 0.25 dB at 200 mV, so the input does not compress there.
+
+Transconductor offset
+   The first circuit's mismatch run fitted 4.8 mV of offset sigma per channel against the plan's 2 mV. An operating-point estimate over 200 seeds of the transconductor alone at tt (an ngspice deck with the model header that ``signoff sim`` writes) gives 4.7 mV. The lvt sinks give 3.1 mV of it, the mirrors 2.8 mV, the PMOS sources 2.1 mV and the input pair 0.8 mV. A lower gm/I does not fit, because the sink's V_DS is the clamped source, which falls to 0.13 V at slow at the negative input peak, and a higher sink gate takes V_SD from the PMOS source, which keeps 71 mV.
+
+   The sinks and mirrors are now nfet_01v8 at 900/0.45 um (405 um2). The kit gives standard-Vt devices 1.6 times less threshold mismatch than lvt for the same area, at about the same V_dsat and a gate 0.06 V higher at slow. The PMOS sources are 544/1 um and the input devices 284/0.71 um. The estimate is now 2.1 mV (sinks 1.25 mV, mirrors 1.3 mV, sources 1.0 mV, input pair 0.5 mV). The worst carrier of the 16 seeds is -31.2 dBc, from -26.3 dBc (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 3``). Sinks of 1000/0.5 um gave 2.0 mV but took counter-IM3 at fast to -43.4 dBc through the clamping loop (-45.3 dBc with a 90 uA shifter and a 6 pF bypass), so the plan's 2 mV is not quite reached.
+
+Clamping loop with the larger sinks
+   The sink and mirror gates now carry about 2.5 times the first capacitance. The part of their charging current that comes through the bypass capacitor is taken from the input device's drain, so it adds to the sink current, and it carries the curvature of the sink's gate voltage. With sinks of 800/0.4 um, the 30 uA shifter and the 1 pF bypass, counter-IM3 at fast fell to -43.1 dBc. The shifter now runs at 90 uA and is 240 um wide, so that the follower carries most of the gate current at the same V_GS. A stiffer follower moves the bypass zero above the crossover, so the bypass was raised to 5 pF to keep the margin. With the sinks at 900/0.45 um and 0.5 pF on the common-source nodes, gmloop at tt and counter-IM3 at fast read:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Shifter
+        - Bypass
+        - Margin at tt
+        - Counter-IM3 at fast
+      * - 60 uA
+        - 4 pF
+        - 63.0 deg
+        - -45.8 dBc
+      * - 90 uA
+        - 4 pF
+        - 59.6 deg
+        - -47.7 dBc
+      * - 60 uA
+        - 5 pF
+        - 64.3 deg
+        - -46.4 dBc
+      * - 90 uA
+        - 5 pF
+        - 61.7 deg
+        - -47.4 dBc
+
+   The kept circuit gives 61.9, 62.5 and 62.7 degrees at tt, slow and fast. The supply current at tt is 9.28 mA.
+
+Common-source hold capacitors
+   With the transconductor linear again, the quad set counter-IM3 at fast. Its switches take their current from a cascode, so the common-source node dips at each LO crossing by an amount that depends on the signal current. A 1 pF MIM from each common-source node to vss holds it through the crossings. Without them (the runs' decks rerun in ngspice) and with them, counter-IM3 goes from -43.6 to -48.5 dBc at fast, from -45.5 to -49.2 dBc at tt and from -47.8 to -50.2 dBc at slow, the gain rises by 0.14 to 0.30 dB, and the ripple spur at slow does not move (-49.4 and -49.3 dBc). On an earlier step of this circuit a 17 % larger LO swing, a 0.05 V higher LO high level and 24 um switches each left counter-IM3 at fast within 0.2 dB.
+
+I/Q gain mismatch from the degeneration heads
+   A 325 Ohm half at w = 2.85 um has about a third of its value in its contact head, whose mismatch is 3.7 % at that width. R then differed between I and Q by an estimated 1.4 % sigma, and with the sinks already at 900/0.45 um the worst image of the 16 seeds was 32.8 dB. In that seed's deck, rerun in ngspice, the image was 38.2 dB with the transconductors' mismatch suppressed and 35.3 dB with the divider's suppressed. The halves are now 5.7 um wide, and the worst image of the 16 seeds is 36.6 dB.
+
+Loop benches without a sign check
+   cmloop and gmloop took 180 degrees plus the phase at unity gain without looking at the loop gain at DC, so a reversed sign or a dead operating point could pass. Both now print -1 when the real part of the loop gain at the lowest frequency is not above zero or its magnitude is under 1. A reversed injection sign in either bench and a gm bias pulled to vdd both print -1.
+
+I_B R of the transconductor
+   ``startup`` printed the 50 uA reference times 651 Ohm, not the transconductor's I_B R. ``gmloop`` now prints ``ib_r_v``, the PMOS source current at zero input times the degeneration read from its own current at +400 mV. It is 0.469, 0.475 and 0.469 V at tt, slow and fast.
 
 Whole modulator
 ---------------
@@ -82,14 +136,7 @@ Thin margins
 ------------
 
 Ripple spur at slow
-   The spur from 20 mV of square ripple is -40.3 dBc at slow, which meets the -40 dBc limit but misses the plan's -46 dBc budget. With the ripple applied to one block's supply at a time, the divider alone gives -41.1 dBc, while the bias alone and the two branches alone give -60 dBc. The spur sits beside the wanted tone (962.5 MHz is the larger side) and splits into about equal AM and PM parts, so the wanted signal is modulated, while the LO tones at 937.5 and 1062.5 MHz stay below -87 dBc. The divider's own delay sensitivity (0.0125 ps/mV at slow) accounts for only about -66 dBc of PM. The LO buffers take their levels from vdd, so the quad's common-source node follows the ripple. Four changes were tried at slow and none was kept:
-
-   #. LO high level raised by 0.1 V: -46.4 dBc, but counter-IM3 at slow moved to -41.1 dBc and the switch V_GD margin at fast fell to 23 mV.
-   #. Switches widened to 32 um: -43.4 dBc, with counter-IM3 at slow at -34.6 dBc.
-   #. Both: -43.9 dBc, with counter-IM3 at slow at -40.2 dBc.
-   #. Mirror cascodes widened to 600 um and 800 um: -39.7 dBc and -39.6 dBc, so the cascodes' triode at slow is not the cause.
-
-   The mechanism is not pinned down yet, and the row stays on the pending list against its budget.
+   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``).
 
 Carrier feedthrough with mismatch
-   The worst of the 16 mismatch samples gives -26.3 dBc of carrier against -26 dBc. A hand estimate with a threshold mismatch of 5 mV um puts the transconductor's mirror pairs first, at about 3 mV of input-referred offset sigma, because they run at a low overdrive for headroom. The PMOS sources follow at about 1.3 mV. The estimate has not been checked by simulation.
+   The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc.
