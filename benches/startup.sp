@@ -19,11 +19,17 @@ xlcmi cmil cmil 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 vmcmq cmq cmql 0
 xlcmq cmql cmql 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 
-* transconductor diodes
+* transconductor diodes, with the source and cascode-bias gates that they drive
 vmgmi gmil gmi 0
-xlgmi gmil gmil vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=4.1 as=4.1 pd=32 ps=32
+xlgmi gmil gmil vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xsgmip 0 gmil vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
+xsgmin 0 gmil vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
+xcgmi 0 gmil vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
 vmgmq gmql gmq 0
-xlgmq gmql gmql vdd vdd sky130_fd_pr__pfet_01v8 w=28 l=0.5 nf=4 ad=4.1 as=4.1 pd=32 ps=32
+xlgmq gmql gmql vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
+xsgmqp 0 gmql vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
+xsgmqn 0 gmql vdd vdd sky130_fd_pr__pfet_01v8 w=544 l=1 nf=16 ad=78.88 as=88.74 pd=548.64 ps=617.22
+xcgmq 0 gmql vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.73 pd=74.58 ps=74.58
 
 * route to each block
 cdiv div 0 50f
@@ -32,10 +38,6 @@ ccmq cmq 0 50f
 cgmi gmi 0 50f
 cgmq gmq 0 50f
 cvcm vcm 0 50f
-
-* unit of the degeneration resistor, 650 ohm
-xrunit runit 0 0 sky130_fd_pr__res_high_po w=1.41 l=1.62
-irunit 0 runit dc 100u
 
 * live state for the operating point
 .nodeset v(xbias.nbias)=0.8 v(xbias.sense)=0.8 v(xbias.gate)=0.72
@@ -54,7 +56,6 @@ let tmax = v(ramp)/20
 if tmax gt 50n
   let tmax = 50n
 end
-let runit = v(runit)/100u
 let live_div = i(vmdiv)
 let live_cmi = i(vmcmi)
 let live_cmq = i(vmcmq)
@@ -67,7 +68,6 @@ let ib_cmq_ua = live_cmq*1e6
 let ib_gmi_ua = live_gmi*1e6
 let ib_gmq_ua = live_gmq*1e6
 let vcm_drop_v = live_drop
-let ibr_v = live_gmi*runit
 let live_ok = (live_gmi gt 25u) & (live_gmq gt 25u) & (live_div gt 20u) & (live_cmi gt 5u) & (live_cmq gt 5u)
 echo "ib_div_ua = $&ib_div_ua"
 echo "ib_cmi_ua = $&ib_cmi_ua"
@@ -75,7 +75,6 @@ echo "ib_cmq_ua = $&ib_cmq_ua"
 echo "ib_gmi_ua = $&ib_gmi_ua"
 echo "ib_gmq_ua = $&ib_gmq_ua"
 echo "vcm_drop_v = $&vcm_drop_v"
-echo "ibr_v = $&ibr_v"
 echo "live_ok = $&live_ok"
 set vfinal = $&vfinal
 set live_ok = $&live_ok
