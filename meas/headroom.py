@@ -30,7 +30,7 @@ def subcircuits(text):
             continue
         first = words[0].lower()
         if first == ".subckt":
-            current = found.setdefault(words[1].lower(), [])
+            current = found[words[1].lower()] = []
         elif first == ".ends":
             current = None
         elif first.startswith("x"):
