@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first-cut transistor circuit, with its cause and the change that cured it. Figures are from the schematic, run with ``signoff sim`` at the corner named. The three follower attempts are the exception: their decks ran in ngspice directly, with the model header that ``signoff sim`` writes for each corner.
+Each entry is a failure met while building awaiq, with its cause and the change that cured it, or, where a target is still missed, its best figure and the attempts. Figures are from the schematic, run with ``signoff sim`` at the corner named, unless the entry says otherwise. Entries that name ngspice directly ran copies of ``signoff sim`` run folders, with the model header that ``signoff sim`` writes for each corner. The Drawn core section gives figures of the extracted layout.
 
 Bias
 ----
@@ -168,7 +168,7 @@ Whole modulator
 ---------------
 
 Counter-IM3 at slow
-   The first whole-circuit run gave -40.2 dBc of counter-IM3 at slow, against -40 dBc. The mirror cascodes were in triode (V_DS - V_dsat of -68 mV) because the quad's common-source node falls to about 0.4 V when the switches need 0.9 V of V_GS. The cascodes were widened from 200 um to 400 um, which gives -55.8 dBc at slow, -49.0 dBc at tt and -47.1 dBc at fast. Wider switches (24 um) were tried first and made it worse (-35.7 dBc).
+   The first whole-circuit run gave -40.2 dBc of counter-IM3 at slow, against -40 dBc. The mirror cascodes were in triode (V_DS - V_dsat of -68 mV) because the quad's common-source node falls to about 0.4 V when the switches need 0.9 V of V_GS. The cascodes were widened from 200 um to 400 um, which gives -55.8 dBc at slow, -49.0 dBc at tt and -47.1 dBc at fast. Wider switches (24 um) were tried first and made it worse (-35.7 dBc). The widening did not take the cascodes out of triode, whose cause was their gate on the input. They now sit on a fixed bias (see "Mirror cascode in triode at slow").
 
 PMOS headroom read from ngspice
    ngspice reports ``vds`` and ``vdsat`` of a pfet_01v8 as positive magnitudes, so the first headroom table showed every PMOS as crushed. ``meas/headroom.py`` takes the margin on magnitudes.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
+The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3, and a review of the first transistor circuit, with its runs, gave C1 to C7. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
 
 .. list-table::
    :header-rows: 1
@@ -36,12 +36,12 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - Source followers inside the latch loop leave no room for the clock pair and tail at slow.
      - high
      - Latches joined from their load nodes. Followers only feed the LO buffers.
-     - Rows ``function`` and ``function_clock_upper`` at slow; ``doc/headroom_slow.md``. The latches are joined from their load nodes, but the followers in front of the LO buffers did not fit at slow and are not in the circuit yet (``divider_followers`` on the pending list).
+     - Rows ``function`` and ``function_clock_upper`` at slow; ``doc/headroom_slow.md``. The latches are joined from their load nodes, and the followers (``cells/awaiq_latch.sp``) drive only the LO buffers, through coupling capacitors (``cells/awaiq_lobuf.sp``).
    * - 6
      - A beta-multiplier current falls at slow while R rises, so the sink current nearly vanishes at the input peak and the clamp loses gain.
      - high
      - I_B from a current that tracks 1/R, I_B R near 0.45 V at every corner, sinks with V_dsat under 0.1 V at peak current.
-     - Row ``counter_im3`` at slow; ``benches/gmloop.sp`` at both input extremes; ``benches/startup.sp`` prints ``ibr_v``. The model's ``ip1db_mv`` is not covered yet.
+     - Row ``counter_im3`` at slow; ``benches/gmloop.sp`` at both input extremes, and its ``ib_r_v`` (the PMOS source's current at zero input times the degeneration at that corner) at every corner. The model's ``ip1db_mv`` is not covered yet.
    * - 7
      - A clock that starts at one level leaves a 400 mV differential offset on the coupling capacitors, which skews I and Q early in the window.
      - medium
@@ -71,7 +71,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - Magic extracts one device per finger, which could take an ssb run to 19 minutes and a ripple run to 47.
      - high
      - Parallel fingers merged in the simulated extraction, each bench's CPU time in the README, CI under 60 minutes with the extracted core.
-     - Each bench prints ``cpu_s``, listed in the README. The extracted core is not built yet, so its CPU time is not covered yet.
+     - ``layout/merge_fingers.py`` merges the parallel fingers of Magic's extraction for simulation; each bench prints ``cpu_s``, listed in the README with the extracted core; the ``.ci/run`` wall time.
    * - R1
      - The start-up row passes when the bias never starts, because a dead multiplier's steady leakage is also the record's final value. The 1/R current has the same gap.
      - high
@@ -81,9 +81,44 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - A substitute extracted netlist holding half of Magic's capacitance can read 1.1 dB of gain too high at slow and can drop the LO-to-output coupling.
      - medium
      - The simulated extraction may only merge parallel devices, and must keep all of Magic's capacitance, node pair by node pair.
-     - Not covered yet, since the core is not drawn; the rule stands on the pending list as ``extracted_core_capacitance``
+     - ``layout/merge_fingers.py`` keeps every capacitor that Magic writes and merges only fingers that share model, size, gate, body and both diffusion nets; ``tests/test_merge_fingers.py``
    * - R3
      - The benches drove the clock at 400 mV on each line, twice the specified differential swing, so a divider that fails with 200 mV on each line could ship.
      - medium
      - Sign-off benches run at 400 mV peak-to-peak differential (200 mV on each line), and 400 mV on each line is kept as an upper case.
      - ``benches/stimulus.sp`` (``ckswing`` = 0.2 by default); rows ``function_clock_upper`` and ``image_suppression_clock_upper`` with ``ckswing`` = 0.4
+   * - C1
+     - The 16 carrier values of the mismatch run fit an input offset sigma of about 4.8 mV per channel against the plan's 2 mV. The sink and mirror pairs, at about 16 /V of gm/I, give 4.1 mV of it.
+     - high
+     - Standard-Vt sinks and mirrors of 405 um2 each, larger PMOS sources and input devices. The offset sigma is 2.1 mV per channel from an operating-point run of the transconductor alone.
+     - Row ``carrier_feedthrough_mismatch`` (16 seeds, at most -30 dBc sought for 4 dB of margin); ``make mismatch`` writes ``doc/mismatch.md`` from 100 seeds
+   * - C2
+     - At slow the mirror cascode, whose gate was the input, is in triode at the nominal input, so the mirror current follows the quad's common-source node, which follows vdd through the LO levels. This gives the ripple spur at slow.
+     - high
+     - Cascode gates on a fixed local replica bias that holds the mirror drains at 0.16 V. Mirror and cascode keep 50 mV of V_DS - V_dsat at slow with a 400 mV input. The design note that put the spur on the divider is corrected.
+     - ``doc/headroom_slow.md`` (``make headroom``, 200 and 400 mV); row ``ripple_spur`` at slow against the plan's -46 dBc
+   * - C3
+     - The bias reference loop, with its crossover near 40 MHz beside the 62.5 MHz ripple, had no stability bench.
+     - high
+     - A loop bench broken at the gate line with double injection, at every corner.
+     - Row ``bias_loop_stability`` (``benches/biasloop.sp``, run by ``benches/openloop.py``)
+   * - C4
+     - The loop benches took 180 degrees plus the phase at unity gain without checking that the loop gain at DC is positive, so a wrong sign or a dead operating point could print a passing margin.
+     - medium
+     - Each loop bench prints a margin of -1 when the loop gain at DC is not positive.
+     - ``benches/cmloop.sp``, ``benches/gmloop.sp``, ``benches/biasloop.sp``, ``benches/coregm.sp``; planted fault ``tests/faults/bias_loop_sign.patch``, which row ``bias_loop_stability`` must catch
+   * - C5
+     - The start-up bench printed the 50 uA reference times 651 Ohm as ``ibr_v`` (about 33 mV), not I_B R of the transconductor, so finding 6 was not checked.
+     - medium
+     - I_B R from the transconductor's own source current and degeneration, at every corner. The start-up figure was removed.
+     - ``benches/gmloop.sp`` prints ``ib_r_v``
+   * - C6
+     - The image figures of 100 dB and more came from exact symmetry and an exact 50 % clock duty. 1 % of duty error is about 1.8 degrees of I/Q phase error, near 36 dB of image.
+     - medium
+     - State the clock duty that the image rows need, from a duty sweep at tt.
+     - Not covered yet: the datasheet's curve of image suppression against clock duty
+   * - C7
+     - The divider had no source followers, which the specification asks for.
+     - medium
+     - Followers on each latch's load nodes, outside the latch loop, coupled into the LO buffer pairs, with the latch bias filtered against supply ripple.
+     - Rows ``function`` and ``ripple_spur`` at slow with the followers; ``doc/headroom_slow.md`` (divider devices)
