@@ -37,6 +37,12 @@ vinjn injectn gaten dc 0 ac 0
 vsensen injectn gaten_open dc 0
 iinjn 0 injectn dc 0 ac 0
 
+* differential current into the outputs, and into a second load alone for reference
+iout outn outp dc 0 ac 0
+xloadref outpref outnref ctapref 0 awaiq_load
+vctapref ctapref 0 {vdd-0.5}
+iref outnref outpref dc 0 ac 0
+
 .control
 set num_threads=1
 
@@ -94,6 +100,25 @@ end
 
 let lowest = vecmin(margins)
 echo "figure phase_margin_deg = $&lowest"
+
+* capacitance per side at the wanted sideband with no input, the loop closed
+alter vinp dc = 1.0
+alter vinn dc = 1.0
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @iout[acmag] = 1
+alter @iref[acmag] = 1
+ac lin 5 1.0e9 1.05e9
+let cside = 2*imag(1/(v(outp) - v(outn)))/(2*pi*frequency)
+let cload = 2*imag(1/(v(outpref) - v(outnref)))/(2*pi*frequency)
+let ccore = (cside - cload)*1e15
+let cloadff = cload*1e15
+meas ac output_core_ff find ccore at=1.025e9
+meas ac output_load_ff find cloadff at=1.025e9
+echo "figure output_core_ff = $&output_core_ff"
+echo "figure output_load_ff = $&output_load_ff"
 rusage all
 .endc
 .end
