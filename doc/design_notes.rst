@@ -185,28 +185,141 @@ Carrier feedthrough with mismatch
 Drawn core
 ----------
 
-The figures in this section come from the extracted layout of awaiq_branch, built by ``make layout`` and run with ``signoff sim`` at the corner named, through a configuration that lists awaiq_branch in place of gm, quad and cmfb.
+``layout/awaiq_branch.tcl`` draws the core in bands, from the bottom up: the PMOS sources with the bias diode and the cascode-bias source in one n-well, the level shifters beside the input pair, the degeneration halves with the cascode-bias resistor between them, the sink and mirror array in two rows that face their shared gate tracks, the mirror cascodes with their replica, the quad, the loads with the CMFB PMOS in a second n-well, and the CMFB NMOS on top. Nets that cross several bands run on metal3 spines in the side channels, those of the p side on the left and those of the n side on the right. The outputs, the load gate and the two CMFB diode nodes have no spine. They are joined across bands by metal3 straps inside the core, which lie as mirror images about the axis. The bypass, hold and cascode-bias capacitors sit outside the channels beside their bands, and the Miller capacitors sit beside the loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Devices
+     - Arrangement
+   * - Sinks and mirrors
+     - 2 x 36 units of two fingers, abcd dcba along the lower row and its mirror image along the upper row, a dummy at each row end
+   * - PMOS sources
+     - abba in units of two fingers, in two halves with a tap column between them, a dummy at each end
+   * - Input pair
+     - abba in units of two fingers, a dummy at each end
+   * - Quad
+     - 2 x 2 common centroid across the LO tracks, a dummy at each row end
+   * - Degeneration halves
+     - side by side about the axis, since only their sum sets the transconductance
+
+``signoff run signoff/awaiq_branch.toml`` passes DRC in KLayout's deck and in Magic's full rules, LVS, the coregm row at every corner and the planted layout fault. The figures below come from the extracted layout, built by ``make layout``. Circuit figures were run with ``signoff sim signoff/awaiq.toml BENCH --corner C --samples 0``, and the schematic figures beside them with the same command on a copy of that configuration that lists gm, quad and cmfb in place of awaiq_branch. ``python3 layout/wiring.py build/layout/awaiq_branch.spice NET ...`` prints the wiring figures, counting every capacitor of the merged netlist toward both of its nets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Extracted core
+     - Source
+   * - Devices
+     - 33 MOSFETs, 3 resistors and 7 MIM capacitors, merged from 341 MOSFET fingers of which 12 are dummies
+     - ``layout/wiring.py``, and ``build/layout/awaiq_branch.fingers.spice``
+   * - Capacitance in the merged netlist
+     - 2950 fF
+     - ``layout/wiring.py``
+   * - Wiring on outp and outn
+     - 25.8 fF each
+     - ``layout/wiring.py``
+   * - Wiring on srcp and srcn
+     - 133.3 and 130.0 fF
+     - ``layout/wiring.py``
+   * - Wiring on the load gate
+     - 41.2 fF
+     - ``layout/wiring.py``
+   * - LO to output coupling
+     - 0.52 fF in each of the four pairs
+     - ``layout/wiring.py ... --pair lop outp ...``
+   * - Output capacitance of one core per side at 1025 MHz, tt
+     - 130.7 fF, against 103.8 fF for the schematic core with the same injection in ngspice
+     - ``output_core_ff`` of ``signoff sim signoff/awaiq_branch.toml coregm``
+   * - Output capacitance per side in all, tt
+     - 480 fF (load 206.4 fF, route 12 fF and two cores), against 426 fF with the schematic core
+     - ``output_load_ff`` and ``output_core_ff`` of coregm
+   * - Area
+     - 53638 um2, 187.7 by 285.8 um
+     - ``signoff run signoff/awaiq_branch.toml``
+   * - CPU time of ssb at tt
+     - 7.85 s, against 7.41 s for the schematic
+     - ``cpu_s`` of ssb, one run at a time
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - slow
+     - fast
+     - Schematic at tt, slow, fast
+   * - Conversion gain (ssb)
+     - 0.98 dB
+     - 0.00 dB
+     - 1.27 dB
+     - 1.65, 0.70, 1.84 dB
+   * - Counter-IM3 (ssb)
+     - -47.8 dBc
+     - -49.3 dBc
+     - -46.0 dBc
+     - -49.2, -50.4, -47.4 dBc
+   * - Carrier without mismatch (ssb)
+     - -67.0 dBc
+     - -68.2 dBc
+     - -66.3 dBc
+     - -87.0, -91.5, -81.9 dBc
+   * - Image suppression without mismatch (ssb)
+     - 93.9 dB
+     - 96.7 dB
+     - 87.5 dB
+     - 91.6, 96.3, 87.5 dB
+   * - Ripple spur (ripple)
+     - -51.8 dBc
+     - -48.1 dBc
+     - -54.7 dBc
+     - -52.2, -49.1, -55.1 dBc
+   * - CM loop margin (cmloop)
+     - 62.7 deg
+     - 59.9 deg
+     - 67.7 deg
+     - 63.4, 61.5, 67.6 deg
+   * - Clamping loop margin (coregm)
+     - 62.7 deg
+     - 62.7 deg
+     - 63.7 deg
+     - gmloop 61.8, 62.4, 62.6 deg
+
+Every row that ssb, ripple and cmloop print is met at every corner on the extracted core, the clock rows at 400 mV included.
 
 Resistors lost in the flattened cell
    Magic found the two res_high_po bodies but extracted no resistor from the cell that the script had flattened in the same session, so the merged netlist lacked both degeneration halves. The script now reads its own GDS back before extracting, as the checks do.
 
-Latch-up reach of the 25 um fingers
-   Magic's full rules (LU.2, LU.3) flagged the middle of the 25 um source and drain strips, which lay more than 15 um from the tap under each band. Every row now has a tap line along both edges of its diffusion, tied at the row ends to the band's tap.
+Latch-up reach of the tap lines
+   Magic's full rules (LU.2, LU.3) flagged the middle of the 25 um source and drain strips of the first drawing, which lay more than 15 um from the tap under each band. Every row got a tap line along both edges of its diffusion, tied at the row ends to the band's tap. Together the two lines reach about 26 um of finger, so the 35.5 um input fingers, the 34 um source fingers and the 37 um bias diodes of the present circuit drew 59 LU.2 and 40 LU.3 points. Rows with longer fingers now get a tap column in every gap between their units, and the source array is split at its middle to make one more gap.
 
 Tap line beside the gate contacts
    With the tap line 0.55 um from the gate contact row, the poly contacts came within 0.235 um of the tap's P diffusion (licon.9). The line was moved to 0.65 um.
 
 LO lines shorted in the quad
-   The two quad rows face each other across the LO tracks and had their gate stubs at the same x, so the stubs of switchpn and switchnn overlapped and joined lop and lon. The upper row now drops its stubs from the outer fingers and the lower row from the inner ones. A strict mirror image of two crossing lines cannot be drawn, so each LO line instead reaches one switch over a short stub and the other over a long one, and each couples 0.32 fF to each output.
+   The two quad rows face each other across the LO tracks and had their gate stubs at the same x, so the stubs of switchpn and switchnn overlapped and joined lop and lon. The upper row now drops its stubs from the outer fingers and the lower row from the inner ones. A strict mirror image of two crossing lines cannot be drawn, so each LO line instead reaches one switch over a short stub and the other over a long one. Each output strap crosses both LO tracks once, midway between the two short stubs, and each LO line couples 0.52 fF to each output.
 
 Output tracks at different heights
    First-fit slot assignment put the outp and outn tracks of the PMOS band in different slots. The p and n halves of a net now take one slot together wherever their spans leave room, which makes the output routes mirror images.
 
-One device per finger in the checks' extraction
-   signoff's own extraction keeps every finger as a device, 222 MOSFETs (8 of them shorted dummies) against 31 in the schematic, and the ssb bench at tt took 33.4 s of CPU with it against 7.8 s with the fingers merged. ``make layout`` therefore writes the netlist that is simulated with parallel fingers merged (``layout/merge_fingers.py``), each merged device carrying its finger count, and keeps every capacitor that Magic writes, 1313.9 fF in all, equal pair by pair to the checks' extraction.
+Outputs and load gate on spines
+   In the first drawing the quad sat between the input and small NMOS bands, with the PMOS loads at the top, so the outputs ran on spines in the side channels. The load gate reached spines on both sides, and the Miller capacitors sat outside the channels at the top corners. The extraction put 44.6 fF of wiring on outp, 75.9 fF on the load gate and 75.6 fF on srcp, the ssb gain at tt was -0.10 dB, and the CM loop margin fell from 63 to 54.9 degrees at tt. The quad now sits right under the loads, the CMFB NMOS with the replicas right over them, and the Miller capacitors beside them. The outputs, the load gate and the CMFB diode nodes use straps inside the core, and the output tracks take the slot next to their rows. The CM loop margin is 62.7 degrees at tt, against 63.4 degrees on the schematic.
 
-Wiring loads above their estimates
-   The extraction puts 44.6 fF of wiring on outp and 43.7 fF on outn against the 10 fF estimate, 75.6 fF and 71.1 fF on srcp and srcn against 6 fF, most of it between the cascode's source and drain columns, and 75.9 fF on the load gate against 6 fF. The ssb gain at tt is -0.10 dB against 1.16 dB for the schematic without wire loads, and the CM loop margin is 54.9, 51.1 and 62.5 degrees at tt, slow and fast, under the plan's 60 degrees at tt. No layout change has been tried for these yet. The quad beside the PMOS loads and a load gate wired on one side only are the first candidates when the core is redrawn for the reworked transconductor.
+One device per finger in the checks' extraction
+   signoff's own extraction keeps every finger as a device, 341 MOSFETs (12 of them shorted dummies) against 33 in the schematic, and the ssb bench at tt took 60.4 s of CPU with it against 7.85 s with the fingers merged. ``make layout`` therefore writes the netlist that is simulated with parallel fingers merged (``layout/merge_fingers.py``), each merged device carrying its finger count, and keeps every capacitor that Magic writes, 2950 fF in all, equal pair by pair to the checks' extraction. The ssb gain at tt differs by 0.01 dB between the two netlists.
+
+Coupling inside the device strips
+   The kit's generator puts local interconnect and metal1 over every source and drain strip, and adjacent strips couple about 0.135 fF per um of finger (Magic's extraction of one 8.75 um load device alone). The wiring figures include this coupling. It gives 9.5 fF of the 12.0 fF between outp and vdd in the loads, about 3 fF between each output and each common-source node in the switches, and 59.8 fF between srcp and the mirror drain in the cascodes, whose strips lie closer now that they are 0.25 um long.
+
+MIM plate coupling in the extraction
+   Magic adds a coupling between the plates of each MIM capacitor beside the device, about 0.09 fF per um2 of plate. It puts 220 fF across each 5 pF bypass, 47 fF across each 1 pF hold capacitor and 2.3 fF across each 30 fF Miller capacitor (extractions of the script with those capacitors left out). Without the hold capacitors srcp carries 85.4 fF, of which 59.4 fF lies in the cascode strips, 9.0 fF between the cascode gates and drains, 6.1 fF in the switch strips and about 11 fF in the routing.
+
+Output capacitance above the plan's budget
+   The plan budgets 380 fF per side in all. At tt one core adds 130.7 fF per side, so with the load, the route and both branches the outputs carry 480 fF per side. The schematic core gives 426 fF, so the budget is missed before any wiring. The extracted gain at tt is 0.98 dB against 1.65 dB on the schematic, and 1.75 dB when the capacitors on outp and outn are taken out of the core in a copy of the run's deck. Three changes were tried on the 44.6 fF of the first drawing. Straps in place of spines gave 27.8 fF, the output tracks in the slot next to their rows 25.8 fF, and the output straps moved off the quad's source columns 25.9 fF, which was not kept. About 19 fF of the remaining 25.8 fF lies in the device strips and the Miller plate coupling, and the Miller capacitors with their routes add 3.5 fF of it.
+
+Degeneration width
+   The kit's high-po generator draws fixed widths, so the 5.7 um halves are drawn 5.73 um wide and extract as res_high_po_5p73, whose bodies LVS does not compare. At tt one half reads 323.1 Ohm with that model against 324.8 Ohm for the schematic's res_high_po at 5.7 um (an operating point in ngspice with the model header that ``signoff sim`` writes).
 
 Carrier feedthrough with mismatch on the extracted core
-   With the extracted core in both branches, the 16-seed ssb run at tt gives -23.8, -24.6 and -24.9 dBc of carrier in three samples against -26 dBc, and 30.7 dB of image suppression at worst, where the schematic gave -26.3 dBc and 35.2 dB. The layout's own asymmetry adds -53.6 dBc of carrier at tt without mismatch, too little to explain the change. The extracted netlist lists its devices in another order than the schematic, so a seed need not give the same draw in both. These samples come from the offset sigma that finding C1 of the design review asks to lower, and nothing has been tried in the layout for it.
+   ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 4`` gives -32.99 dBc of carrier at worst (sample 4) and 36.66 dB of image suppression (sample 12) on the extracted core. The schematic gives -30.24 dBc (sample 10) and 37.50 dB (sample 13). The extracted netlist lists its devices in another order than the schematic and its resistors use another model, so a seed draws other offsets in the two and the samples cannot be compared one by one. The layout's own asymmetry gives -67.0 dBc of carrier and 93.9 dB of image at tt without mismatch, which moves a sample at -33 dBc by at most 0.2 dB. In the first drawing it gave -53.6 dBc.
