@@ -18,8 +18,8 @@ xinputn drainn inn clampn vss sky130_fd_pr__nfet_01v8_lvt w=284 l=0.71 nf=8 ad=4
 * degeneration, two halves of 325 ohm
 * 650 ohm keeps the peak vin/r at 0.36 of i_b for 200 mV
 * wide, so the contact heads set less of the i/q gain mismatch
-xdegenp clampp mid vss sky130_fd_pr__res_high_po w=5.7 l=4.42
-xdegenn clampn mid vss sky130_fd_pr__res_high_po w=5.7 l=4.42
+xdegenp clampp mid vss sky130_fd_pr__res_high_po w=5.73 l=4.42
+xdegenn clampn mid vss sky130_fd_pr__res_high_po w=5.73 l=4.42
 
 * level shifters
 * short lvt keeps the input drain low enough for the pmos source at 1.62 V

@@ -156,7 +156,7 @@ Common-source hold capacitors
    With the transconductor linear again, the quad set counter-IM3 at fast. Its switches take their current from a cascode, so the common-source node dips at each LO crossing by an amount that depends on the signal current. A 1 pF MIM from each common-source node to vss holds it through the crossings. Without them (the runs' decks rerun in ngspice) and with them, counter-IM3 goes from -43.6 to -48.5 dBc at fast, from -45.5 to -49.2 dBc at tt and from -47.8 to -50.2 dBc at slow, the gain rises by 0.14 to 0.30 dB, and the ripple spur at slow does not move (-49.4 and -49.3 dBc). On an earlier step of this circuit a 17 % larger LO swing, a 0.05 V higher LO high level and 24 um switches each left counter-IM3 at fast within 0.2 dB.
 
 I/Q gain mismatch from the degeneration heads
-   A 325 Ohm half at w = 2.85 um has about a third of its value in its contact head, whose mismatch is 3.7 % at that width. R then differed between I and Q by an estimated 1.4 % sigma, and with the sinks already at 900/0.45 um the worst image of the 16 seeds was 32.8 dB. In that seed's deck, rerun in ngspice, the image was 38.2 dB with the transconductors' mismatch suppressed and 35.3 dB with the divider's suppressed. The halves are now 5.7 um wide, and the worst image of the 16 seeds is 36.6 dB.
+   A 325 Ohm half at w = 2.85 um has about a third of its value in its contact head, whose mismatch is 3.7 % at that width. R then differed between I and Q by an estimated 1.4 % sigma, and with the sinks already at 900/0.45 um the worst image of the 16 seeds was 32.8 dB. In that seed's deck, rerun in ngspice, the image was 38.2 dB with the transconductors' mismatch suppressed and 35.3 dB with the divider's suppressed. The halves are now 5.73 um wide, the width that the kit's generator draws, and the worst image of the 16 seeds was 36.6 dB on the schematic.
 
 Loop benches without a sign check
    cmloop and gmloop took 180 degrees plus the phase at unity gain without looking at the loop gain at DC, so a reversed sign or a dead operating point could pass. Both now print -1 when the real part of the loop gain at the lowest frequency is not above zero or its magnitude is under 1. A reversed injection sign in either bench and a gm bias pulled to vdd both print -1.
@@ -319,7 +319,7 @@ Output capacitance above the plan's budget
    The plan budgets 380 fF per side in all. At tt one core adds 130.7 fF per side, so with the load, the route and both branches the outputs carry 480 fF per side. The schematic core gives 426 fF, so the budget is missed before any wiring. The extracted gain at tt is 0.98 dB against 1.65 dB on the schematic, and 1.75 dB when the capacitors on outp and outn are taken out of the core in a copy of the run's deck. Three changes were tried on the 44.6 fF of the first drawing. Straps in place of spines gave 27.8 fF, the output tracks in the slot next to their rows 25.8 fF, and the output straps moved off the quad's source columns 25.9 fF, which was not kept. About 19 fF of the remaining 25.8 fF lies in the device strips and the Miller plate coupling, and the Miller capacitors with their routes add 3.5 fF of it.
 
 Degeneration width
-   The kit's high-po generator draws fixed widths, so the 5.7 um halves are drawn 5.73 um wide and extract as res_high_po_5p73, whose bodies LVS does not compare. At tt one half reads 323.1 Ohm with that model against 324.8 Ohm for the schematic's res_high_po at 5.7 um (an operating point in ngspice with the model header that ``signoff sim`` writes).
+   The kit's high-po generator draws fixed widths, so halves of 5.7 um were drawn 5.73 um wide and extracted as res_high_po_5p73, whose bodies LVS does not compare. At tt one half read 323.1 Ohm with that model against 324.8 Ohm for the schematic's res_high_po at 5.7 um (an operating point in ngspice with the model header that ``signoff sim`` writes). The schematic now gives the halves 5.73 um as well.
 
 Carrier feedthrough with mismatch on the extracted core
    ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 4`` gives -32.99 dBc of carrier at worst (sample 4) and 36.66 dB of image suppression (sample 12) on the extracted core. The schematic gives -30.24 dBc (sample 10) and 37.50 dB (sample 13). The extracted netlist lists its devices in another order than the schematic and its resistors use another model, so a seed draws other offsets in the two and the samples cannot be compared one by one. The layout's own asymmetry gives -67.0 dBc of carrier and 93.9 dB of image at tt without mismatch, which moves a sample at -33 dBc by at most 0.2 dB. In the first drawing it gave -53.6 dBc.

@@ -1,7 +1,9 @@
-"""Writes the README's results table from a signoff run: python3 doc/results.py [VALUES_CSV].
+"""Writes the README's results table from the last signoff runs: python3 doc/results.py [OUT_FOLDER ...].
 
-VALUES_CSV defaults to build/signoff/awaiq/spec/values.csv. The table replaces the lines
-between the two results markers in README.md.
+Each OUT_FOLDER is a configuration's run folder (default build/signoff/awaiq and
+build/signoff/awaiq_branch). The table replaces the lines between the two results markers in
+README.md. A figure's source is the extracted core where its run simulated the merged
+extraction of the drawn core, which the run folder's cells.spice shows.
 """
 
 import csv
@@ -18,19 +20,42 @@ CORNERS = ("tt", "slow", "fast")
 BEGIN, END = "<!-- results: written by doc/results.py -->", "<!-- end of results -->"
 
 
-def rows():
-    limits = tomllib.loads((ROOT / "signoff/awaiq.limits.toml").read_text())["spec"]
-    own = tomllib.loads((ROOT / "signoff/awaiq.toml").read_text()).get("spec", [])
-    return limits + own
+CONFIGURATIONS = {"awaiq": ("signoff/awaiq.limits.toml", "signoff/awaiq.toml"),
+                  "awaiq_branch": ("signoff/awaiq_branch.limits.toml", "signoff/awaiq_branch.toml")}
+MERGED = "parallel fingers merged"
 
 
-def table(path):
-    found = {}
-    with open(path, newline="") as stream:
-        for entry in csv.DictReader(stream):
-            found.setdefault(entry["row"], []).append(entry)
-    lines = ["| Row | Limit | tt | slow | fast | Source |", "|---|---|---|---|---|---|"]
-    for row in rows():
+def rows(name):
+    limits, config = CONFIGURATIONS[name]
+    found = tomllib.loads((ROOT / limits).read_text())["spec"]
+    return found + tomllib.loads((ROOT / config).read_text()).get("spec", [])
+
+
+def source(folder, row, entry):
+    if entry["netlist"] == "layout":
+        return "extracted core"
+    run = folder / "spec" / row["figure"].split(".")[0] / re.sub(r"[ =]", "_", entry["where"]) / "cells.spice"
+    try:
+        merged = MERGED in run.read_text()
+    except OSError:
+        return entry["netlist"]
+    return "extracted core, other blocks schematic" if merged else entry["netlist"]
+
+
+def table(folders):
+    lines = ["| Row | Limit | tt | slow | fast | Source | Run |", "|---|---|---|---|---|---|---|"]
+    for folder in folders:
+        found = {}
+        with open(folder / "spec/values.csv", newline="") as stream:
+            for entry in csv.DictReader(stream):
+                found.setdefault(entry["row"], []).append(entry)
+        lines += body(folder, found)
+    return "\n".join(lines)
+
+
+def body(folder, found):
+    lines = []
+    for row in rows(folder.name):
         limit = " and ".join(f"{word} {row[key]:g} {row.get('unit', '')}".strip() for word, key in (("at least", "min"), ("at most", "max")) if key in row)
         name = f"`{row['name']}`" + (f", {row['about']}" if "about" in row else "")
         entries = found.get(row["name"], [])
@@ -40,19 +65,20 @@ def table(path):
             cells.append(f"{worst(values, 'min' in row):.4g}" if values else "")
         if row.get("samples") and entries:
             cells[0] += f" (worst of {row['samples']} samples)"
-        source = entries[0]["netlist"] if entries else "not built"
-        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {source} |")
-    return "\n".join(lines)
+        origin = source(folder, row, entries[0]) if entries else "not built"
+        run = f"`signoff run signoff/{folder.name}.toml`" if entries else ""
+        lines.append(f"| {name} | {limit} | " + " | ".join(cells) + f" | {origin} | {run} |")
+    return lines
 
 
 def main(argv):
-    path = argv[1] if len(argv) > 1 else ROOT / "build/signoff/awaiq/spec/values.csv"
+    folders = [Path(word) for word in argv[1:]] or [ROOT / "build/signoff/awaiq", ROOT / "build/signoff/awaiq_branch"]
     readme = (ROOT / "README.md").read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(readme):
         print("error: README.md has no results markers", file=sys.stderr)
         return 1
-    (ROOT / "README.md").write_text(pattern.sub(lambda _: f"{BEGIN}\n{table(path)}\n{END}", readme))
+    (ROOT / "README.md").write_text(pattern.sub(lambda _: f"{BEGIN}\n{table(folders)}\n{END}", readme))
     return 0
 
 
