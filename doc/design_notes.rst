@@ -102,7 +102,7 @@ Transconductor loop margin lowest at zero input
    The first loop bench broke the loop only at the input extremes, but the margin is lowest with no input (57 degrees at first). The zero-input cases are part of the bench and of its minimum.
 
 Output capacitance
-   With 140/0.5 PMOS loads the output carried 446 fF per side. The loads were cut to 70/0.25, giving 405 fF, still 25 fF over the 380 fF budget. The shorter loads have lower output resistance and less headroom at tt with a 400 mV input. The cascode and offset changes leave the output nodes as they were, so the 405 fF stands.
+   With 140/0.5 PMOS loads the output carried 446 fF per side. The loads were cut to 70/0.25, giving 405 fF, still 25 fF over the 380 fF budget. The shorter loads have lower output resistance and less headroom at tt with a 400 mV input. That count used the estimated routes. The drawn core gives 480 fF per side (see "Output capacitance above the plan's budget").
 
 CM loop margin
    The CM loop first had 20 degrees of margin because the error pair's diode and tail poles sat near 400 to 500 MHz. The pair was shortened to 0.15 um, the diodes to 0.2 um, and the Miller capacitors raised to 30 fF each, for 61 to 69 degrees.
@@ -177,10 +177,13 @@ Thin margins
 ------------
 
 Ripple spur at slow
-   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``).
+   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``). With the divider's followers and the extracted core it is -48.1 dBc at slow, -51.8 dBc at tt and -54.7 dBc at fast (``signoff run signoff/awaiq.toml``).
 
 Carrier feedthrough with mismatch
-   The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc.
+   The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds is -32.99 dBc (``signoff run signoff/awaiq.toml``), and 100 seeds fit an offset sigma of 2.14 mV per channel, just over the plan's 2 mV, with -29.98 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).
+
+Counter-IM3 at fast and at the hot crossings
+   On the extracted core, counter-IM3 is -45.99 dBc at fast (``signoff run signoff/awaiq.toml``), 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc (``signoff sim signoff/awaiq.toml ssb --corner fast --schematic``). The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.85 and -41.78 dBc, 1.8 dB inside the -40 dBc limit (``make crossings``, ``doc/crossings.md``). No change has been tried for it yet.
 
 Drawn core
 ----------

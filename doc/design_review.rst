@@ -90,7 +90,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
    * - C1
      - The 16 carrier values of the mismatch run fit an input offset sigma of about 4.8 mV per channel against the plan's 2 mV. The sink and mirror pairs, at about 16 /V of gm/I, give 4.1 mV of it.
      - high
-     - Standard-Vt sinks and mirrors of 405 um2 each, larger PMOS sources and input devices. The offset sigma is 2.1 mV per channel from an operating-point run of the transconductor alone.
+     - Standard-Vt sinks and mirrors of 405 um2 each, larger PMOS sources and input devices. The 100-seed run fits an offset sigma of 2.14 mV per channel, just over the plan's 2 mV.
      - Row ``carrier_feedthrough_mismatch`` (16 seeds, at most -30 dBc sought for 4 dB of margin); ``make mismatch`` writes ``doc/mismatch.md`` from 100 seeds
    * - C2
      - At slow the mirror cascode, whose gate was the input, is in triode at the nominal input, so the mirror current follows the quad's common-source node, which follows vdd through the LO levels. This gives the ripple spur at slow.

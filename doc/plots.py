@@ -38,7 +38,7 @@ def main(argv):
     axes.set_xlabel("frequency (MHz)")
     axes.set_ylabel("level (dBc)")
     axes.set_ylim(-120, 5)
-    axes.set_title("Output spectrum, 200 mV baseband, schematic", fontsize=10)
+    axes.set_title("Output spectrum, 200 mV baseband, extracted core", fontsize=10)
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(HERE / "ssb_spectrum.png")

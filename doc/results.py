@@ -2,8 +2,8 @@
 
 Each OUT_FOLDER is a configuration's run folder (default build/signoff/awaiq and
 build/signoff/awaiq_branch). The table replaces the lines between the two results markers in
-README.md. A figure's source is the extracted core where its run simulated the merged
-extraction of the drawn core, which the run folder's cells.spice shows.
+README.md. A figure's source is the extracted core where its run simulated the extraction of
+the drawn core, which the heading of awaiq_branch in the run folder's cells.spice shows.
 """
 
 import csv
@@ -22,7 +22,7 @@ BEGIN, END = "<!-- results: written by doc/results.py -->", "<!-- end of results
 
 CONFIGURATIONS = {"awaiq": ("signoff/awaiq.limits.toml", "signoff/awaiq.toml"),
                   "awaiq_branch": ("signoff/awaiq_branch.limits.toml", "signoff/awaiq_branch.toml")}
-MERGED = "parallel fingers merged"
+EXTRACTED = re.compile(r"(?m)^\* awaiq_branch, extracted")
 
 
 def rows(name):
@@ -36,7 +36,7 @@ def source(folder, row, entry):
         return "extracted core"
     run = folder / "spec" / row["figure"].split(".")[0] / re.sub(r"[ =]", "_", entry["where"]) / "cells.spice"
     try:
-        merged = MERGED in run.read_text()
+        merged = bool(EXTRACTED.search(run.read_text()))
     except OSError:
         return entry["netlist"]
     return "extracted core, other blocks schematic" if merged else entry["netlist"]

@@ -1,65 +1,76 @@
 # awaiq
 
-awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two turns a 2 GHz clock into quadrature LO. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
+awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two of two source-coupled latches, with source-follower outputs and buffers, turns a 2 GHz clock into quadrature LO. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored, through cascodes on a fixed bias, into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
 
 ```
- ckp,ckn ──► ckin ──► latch ⇄ latch ──► lobuf I ──► lo_i ──┐
-  2 GHz              (divide by two)  └► lobuf Q ──► lo_q ──┼──┐
- bbip,bbin ──► gm I ══ mirrored Vin/R ══► quad I ◄── lo_i ──┘  │
- bbqp,bbqn ──► gm Q ══ mirrored Vin/R ══► quad Q ◄── lo_q ─────┘
+ ckp,ckn ──► ckin ──► latch ⇄ latch ──► followers ──► lobuf I ──► lo_i ──┐
+  2 GHz              (divide by two)              └──► lobuf Q ──► lo_q ──┼──┐
+ bbip,bbin ──► gm I ══ mirrored Vin/R ══► quad I ◄── lo_i ────────────────┘  │
+ bbqp,bbqn ──► gm Q ══ mirrored Vin/R ══► quad Q ◄── lo_q ───────────────────┘
                quad I + quad Q (Q crossed) ──► rfp,rfn ──► load (2 x 1 kOhm, centre tap, 200 fF each side)
                cmfb I, cmfb Q ◄── load centre tap, each driving the PMOS loads of its own quad
  bias (beta multiplier, start-up, 1/R current, vdd-referenced CM level) ──► every block
 ```
 
-Every block is a transistor-level SPICE subcircuit on the SKY130 kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). Nothing is drawn yet, so every figure below comes from the schematic with junction areas and estimated wire loads.
+Every block is a transistor-level SPICE subcircuit on the SKY130 kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The I branch's transconductor, quad and CMFB (awaiq_branch) form the drawn core, built by one Magic script from the kit's device generators. Its extraction, with every capacitance that Magic finds and the parallel fingers merged, stands for both the I and the Q branch in every whole-circuit bench. The divider, bias and load stay schematic, with junction areas and estimated wire loads.
+
+![Layout of the drawn core, awaiq_branch](doc/awaiq_branch_layout.png)
+
+The core measures 187.7 um by 285.8 um (53,638 um2, from `signoff run signoff/awaiq_branch.toml`). The quad is a 2 x 2 common centroid with dummies, the sink and mirror pairs a two-row common centroid, and the PMOS sources and input pair are interdigitated.
 
 ## Results
 
-All figures come from one `signoff run signoff/awaiq.toml` (`make test`) on the schematic. The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V, -40 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). Mismatch rows take the worst of 16 fixed seeds at tt. `make results` writes the table from the run's `spec/values.csv`, picking the worst value of each row and corner with `meas.sideband.worst`. The clock is 200 mV peak-to-peak on each line (400 mV peak-to-peak differential) and the baseband 200 mV differential peak.
+Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds every row of the specification and runs the whole-circuit benches with the extracted core. `signoff/awaiq_branch.toml` (kind analog) holds the drawn core alone: DRC in KLayout's deck and Magic's full rules, LVS with netgen, the extraction, and the clamping loop's margin on the extracted netlist. `make test` runs `signoff run` on both. The corners are tt (1.8 V, 27 C), slow (ss, resistors and capacitors high, 1.62 V, -40 C) and fast (ff, resistors and capacitors low, 1.98 V, 85 C). Mismatch rows take the worst of 16 fixed seeds at tt. The clock is 200 mV peak-to-peak on each line (400 mV peak-to-peak differential) and the baseband 200 mV differential peak. `make results` writes the table from the runs' `spec/values.csv`, picking the worst value of each row and corner with `meas.sideband.worst`. The Source column says whether the row's bench ran the extracted core or the schematic of each block.
 
 <!-- results: written by doc/results.py -->
-| Row | Limit | tt | slow | fast | Source |
-|---|---|---|---|---|---|
-| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 49.03 |  |  | schematic |
-| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 49.03 | 55.76 | 47.1 | schematic |
-| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 0.8518 | 0.02543 | 1.695 | schematic |
-| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 114.7 | 108.1 | 102.5 | schematic |
-| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 35.17 (worst of 16 samples) |  |  | schematic |
-| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 103.4 | 98.94 | 99.45 | schematic |
-| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -109.1 | -102.8 | -96.86 | schematic |
-| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -26.33 (worst of 16 samples) |  |  | schematic |
-| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -49.03 | -55.76 | -47.1 | schematic |
-| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.65 | -40.27 | -59.3 | schematic |
-| `supply_current`, mean vdd current over the window of a transient | at most 12 mA | 9.013 |  |  | schematic |
-| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB |  |  |  | not built |
-| `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 63.42 | 61.18 | 68.86 | schematic |
-| `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 60.13 | 60.91 | 60.07 | schematic |
-| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3421 | 0.5865 | 0.2072 | schematic |
-| `image_suppression_stretch` | at least 35 dB | 114.7 | 108.1 | 102.5 | schematic |
-| `image_suppression_mismatch_stretch` | at least 35 dB | 35.17 (worst of 16 samples) |  |  | schematic |
-| `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV |  |  |  | not built |
-| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 49.78 | 55.04 | 47.96 | schematic |
-| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 106.4 | 101.8 | 122.7 | schematic |
+| Row | Limit | tt | slow | fast | Source | Run |
+|---|---|---|---|---|---|---|
+| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 | 49.29 | 45.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 0.9784 | -0.0001743 | 1.274 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 93.85 | 96.72 | 87.47 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 36.66 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 100.1 | 101.6 | 103.2 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -66.95 | -68.18 | -66.27 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -32.99 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -47.83 | -49.29 | -45.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.84 | -48.06 | -54.69 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `supply_current`, mean vdd current over the window of a transient | at most 12 mA | 9.985 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB |  |  |  | not built |  |
+| `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 62.7 | 59.9 | 67.69 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 61.8 | 62.44 | 62.63 | schematic | `signoff run signoff/awaiq.toml` |
+| `bias_loop_stability`, phase margin of the bias reference loop that forces a source-gate voltage across R | at least 45 deg | 79.84 | 78.78 | 79 | schematic | `signoff run signoff/awaiq.toml` |
+| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3411 | 0.5853 | 0.2066 | schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_stretch` | at least 35 dB | 93.85 | 96.72 | 87.47 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch_stretch` | at least 35 dB | 36.66 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV |  |  |  | not built |  |
+| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 48.03 | 49.19 | 48.29 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 90.7 | 88.85 | 89.07 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.74 | 62.65 | 63.68 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-The ripple spur at slow and the carrier feedthrough of the mismatch run meet their limits by less than 0.5 dB, and `doc/design_notes.rst` says why. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The open items, printed from `signoff/pending` at the end of every test run, include the divider's source followers, which the specification asks for and which are not in the circuit yet.
+In the last `signoff run`, `signoff/awaiq.toml` ends SIGNOFF OPEN, because the model's row `model_gain_agreement` is not built yet, and `signoff/awaiq_branch.toml` ends SIGNOFF PASS. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The open items, printed from `signoff/pending` at the end of every test run, are the model's parts and the plan budgets still missed.
 
 ![Output spectrum at tt, slow and fast](doc/ssb_spectrum.png)
 
-The spectrum above is the output of the ssb bench in the same run, on the schematic, relative to the wanted sideband at 1025 MHz.
+The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
+
+Three longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
 
 ## Commands
 
 | Command | What it does |
 |---|---|
 | `make ssb` | the main job: the ssb bench at tt (`CORNER=slow` or `fast` for the others), printing its figures |
-| `make test` | the tests: the measurement code's tests, then `signoff run` on every configuration in `signoff/`, then the open items |
-| `make headroom` | the slow-corner headroom table in `doc/headroom_slow.md` |
+| `make layout` | builds the drawn core from `layout/awaiq_branch.tcl` into `build/layout/`, with Magic's extraction and the merged netlist that is simulated |
+| `make test` | the tests: the measurement code's tests, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
+| `make headroom` | the slow-corner headroom tables in `doc/headroom_slow.md` |
+| `make crossings` | the crossing table in `doc/crossings.md` |
+| `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
-| `make results` | the results table above, from the last `signoff run` |
+| `make results` | the results table above, from the last `signoff run` of both configurations |
 
-`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items it ends SIGNOFF OPEN.
+`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items it ends SIGNOFF OPEN.
 
 ## Ports
 
@@ -76,22 +87,25 @@ The spectrum above is the output of the ssb bench in the same run, on the schema
 
 | Bench | Circuit | CPU time at tt |
 |---|---|---|
-| ssb | whole modulator, 40 ns settling and a 40 ns coherent window | 21.2 s |
-| ripple | whole modulator, one 220 ns transient with a clean and a rippled window | 36.6 s |
-| cmloop | both branches, load and bias, loop broken at the centre tap | 0.59 s |
-| gmloop | one branch with load, loop broken at the sink gates in both modes at three inputs | 0.65 s |
-| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 5.1 s and 0.42 s |
+| ssb | whole modulator with the extracted core, 40 ns settling and a 40 ns coherent window | 7.8 s |
+| ripple | whole modulator with the extracted core, one 220 ns transient with a clean and a rippled window | 22.7 s |
+| cmloop | both branches (extracted core), load and bias, loop broken at the centre tap | 0.23 s |
+| gmloop | one branch (schematic) with load, loop broken at the sink gates in both modes at three inputs | 0.44 s |
+| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 3.8 s and 0.30 s |
+| biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
+| coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
 | divider, gm | block benches of the LO divider and the transconductor, run by hand | |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with eight runs sharing the machine's eight cores. Alone on a core the ssb bench took 10 s and the ripple bench 27 s. Loading the kit's models adds about 15 s of wall time to each run. The whole `signoff run` took 1 minute 50 seconds of wall time on 8 cores. The divider and gm benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`).
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 1 minute 28 seconds of wall time on 8 cores, layout included. biasloop and coregm are command benches: `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider and gm benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`).
 
 ## Files
 
 | Folder | Contents |
 |---|---|
 | `cells/` | one subcircuit a file: awaiq_bias, awaiq_ckin, awaiq_latch, awaiq_lobuf, awaiq_divider, awaiq_gm, awaiq_quad, awaiq_cmfb, awaiq_branch, awaiq_load and the top, awaiq |
-| `benches/` | ngspice decks |
+| `layout/` | the Magic script of the drawn core, the finger merge of its extraction and a wiring report |
+| `benches/` | ngspice decks and the loop-opening script of the command benches |
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `tests/` | tests of the measurement code, their generated records in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, headroom table and plots |
+| `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
+| `tests/` | tests of the measurement code and the finger merge, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | design review table, design notes, headroom, crossing and mismatch tables, plots and their generators |
