@@ -43,7 +43,7 @@ set devices {
 }
 
 # resistors from left to right (width, length, bottom and top ends)
-# the kit draws high-po bodies in fixed widths, so 5.7 um is drawn 5.73 um wide
+# the kit draws high-po bodies in fixed widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um)
 set resistors {
     degenp  5.73  4.42   xgm_clampp  xgm_mid
     cbres   1.41  12.68  vss         xgm_cbfoot
@@ -90,7 +90,7 @@ foreach {name model width length fingers drain gate source} $devices {
     set device($name) [list $model $width $length $fingers $drain $gate $source]
 }
 
-# geometry helpers, all in um on the 5 nm grid
+# geometry procedures, all in um on the 5 nm grid
 
 proc um {value} {
     return [format %.3fum [expr {round($value * 200.0) / 200.0}]]
