@@ -23,6 +23,7 @@ xdegenn clampn mid vss sky130_fd_pr__res_high_po w=5.73 l=4.42
 
 * level shifters
 * short lvt keeps the input drain low enough for the pmos source at 1.62 V
+* 240 um at 90 uA, so the follower carries most of the sink gate current at the same v_gs
 xshiftp vdd drainp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 xshiftn vdd drainn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 * 90 uA, nine units of the cmfb bias diode
@@ -59,5 +60,6 @@ xcbsource cascbias ibp vdd vdd sky130_fd_pr__pfet_01v8 w=37 l=1 ad=10.73 as=10.7
 xcbreplica cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 nf=2 ad=4.35 as=8.7 pd=31.16 ps=62.32
 * 3.2 kOhm, 50 uA puts the replica source and the mirror drains at 0.16 V at every corner
 xcbres cbfoot vss vss sky130_fd_pr__res_high_po w=1.41 l=12.68
+* 0.8 pF holds the cascode gates against the kick from the common-source nodes
 xcbcap cascbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 .ends awaiq_gm
