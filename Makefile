@@ -5,7 +5,7 @@ JOBS ?= 4
 SHORTEST := ssb startup cmloop gmloop biasloop
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 
-.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch layout clean
+.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -30,6 +30,10 @@ plots:
 # README results table from the last signoff run
 results:
 	$(PYTHON) doc/results.py
+
+# doc/datasheet.rst and its plots, once signoff run has filled build/signoff for both configurations
+datasheet:
+	$(PYTHON) doc/datasheet.py
 
 # slow-corner headroom tables at the nominal and the doubled baseband, on the schematic for its device names
 # misses do not stop them

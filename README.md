@@ -69,8 +69,9 @@ Three longer runs are make targets, and each writes its table in `doc/` with the
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` of both configurations |
+| `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations, `doc/clock_duty.md` and `doc/noise.md`, stopping at the first missing input |
 
-`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `make plots` also needs matplotlib. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items it ends SIGNOFF OPEN.
+`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `make plots` and `make datasheet` also need matplotlib. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items it ends SIGNOFF OPEN.
 
 ## Ports
 
