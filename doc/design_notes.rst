@@ -326,3 +326,15 @@ Degeneration width
 
 Carrier feedthrough with mismatch on the extracted core
    ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 4`` gives -32.99 dBc of carrier at worst (sample 4) and 36.66 dB of image suppression (sample 12) on the extracted core. The schematic gives -30.24 dBc (sample 10) and 37.50 dB (sample 13). The extracted netlist lists its devices in another order than the schematic and its resistors use another model, so a seed draws other offsets in the two and the samples cannot be compared one by one. The layout's own asymmetry gives -67.0 dBc of carrier and 93.9 dB of image at tt without mismatch, which moves a sample at -33 dBc by at most 0.2 dB. In the first drawing it gave -53.6 dBc.
+
+Model
+-----
+
+No top-level module in Icarus Verilog
+   The model's parameters have no default, so a parameter that the runner fails to pass stops both compilers. Icarus Verilog then finds no top-level module and stops with "No top level modules, and no -s option", so ``model/simulate.py`` names the top with ``-s awaiq_model_tb``.
+
+Real assignments in always_comb
+   Icarus Verilog warns that a real assigned in ``always_comb`` cannot be synthesized. The model uses continuous assignments instead, which both simulators accept without a warning.
+
+Verilator's closing line
+   A Verilator binary prints the line of its ``$finish`` even with ``+verilator+quiet``. The testbench brackets its results with ``awaiq_model_tb begin`` and ``awaiq_model_tb end``, and the runner parses only the lines between them, each of which must be a result.
