@@ -235,7 +235,7 @@ def main():
         "OFFSET_I": offset_i,
         "OFFSET_Q": offset_q,
         "AM": abs(am),
-        "PM": 2 * math.pi * LO * abs(delay),
+        "PM": abs(pm_output),
     }
     try:
         model = simulate(parameters, folder)
@@ -255,9 +255,9 @@ def main():
         "offset_i_mv": 1e3 * offset_i,
         "offset_q_mv": 1e3 * offset_q,
         "am_pct_per_v": 100 * parameters["AM"],
-        "lo_delay_ps_per_mv": 1e9 * abs(delay),
         "pm_mrad_per_v": 1e3 * parameters["PM"],
-        "output_pm_mrad_per_v": 1e3 * abs(pm_output),
+        "lo_delay_ps_per_mv": 1e9 * abs(delay),
+        "lo_pm_mrad_per_v": 1e3 * 2 * math.pi * LO * abs(delay),
         **{f"gm_gain_change_db_{millivolts}mv": 20 * math.log10(abs(value[0]) / (millivolts / 1e3) / small)
            for millivolts, value in tones_gm.items()},
         **{f"gm_hd3_dbc_{millivolts}mv": 20 * math.log10(abs(value[1] / value[0])) for millivolts, value in tones_gm.items()},

@@ -338,3 +338,15 @@ Real assignments in always_comb
 
 Verilator's closing line
    A Verilator binary prints the line of its ``$finish`` even with ``+verilator+quiet``. The testbench brackets its results with ``awaiq_model_tb begin`` and ``awaiq_model_tb end``, and the runner parses only the lines between them, each of which must be a result.
+
+Transconductance from a DC sweep
+   The first model bench took GM from the slope of a DC sweep with the LO held, 1.270 mS at tt, and the model's gain came out 0.28 dB below the transistor ssb run. The transconductor's gain rises by 3 % between DC and the 25 MHz tone, so the bench now takes GM from an AC point at 25 MHz (1.312 mS), and the two gains agree to 0.01 dB (``signoff sim signoff/awaiq.toml model --corner tt``, extracted core).
+
+Third-order term of the transconductor
+   A DC sweep of the transconductor gives a slight expansion (C3 of +0.074 /V^2 within 400 mV), which would put the counter-IM3 near -62 dBc, 14 dB below what the transistor ssb run shows. At the 25 MHz tone the transconductor's third harmonic is -47 dBc at 200 mV and mostly in quadrature with the fundamental, so it comes from the loop's finite gain at the tone rather than from a static curve. A memoryless cubic cannot hold that, so the bench fits C3 to the change of the fundamental with amplitude at 25 MHz (up to 400 mV), adds the conversion's own third-order term referred to the input, and the counter-IM3 stays a transistor row. The model prints its own counter-IM3 only for comparison.
+
+Supply phase sensitivity
+   The model first took PM from the LO edge delay per mV of vdd. At 62.5 MHz of ripple the LO edges move 0.0056 ps/mV at tt, which is 35 mrad/V at the output, while the sidebands of the conversion bench give 280 mrad/V of output phase and 14 %/V of gain. With PM from the LO alone the model put the ripple spur 9 dB below the transistor ripple bench. The phase comes mostly from the branch, not from the LO timing, so PM is now taken from the conversion bench's sidebands, and the LO's share is printed beside it (``lo_pm_mrad_per_v``).
+
+Compression beyond 600 mV
+   The transconductor does not compress. Its fundamental rises 0.10 dB at 400 mV and 0.20 dB at 600 mV, then jumps 2.8 dB at 800 mV, where its third harmonic is -16 dBc, so the input P1dB of the model (at least 800 mV, the end of the sweep) describes the cubic and not the transconductor beyond 600 mV.

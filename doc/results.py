@@ -39,7 +39,8 @@ def source(folder, row, entry):
         merged = bool(EXTRACTED.search(run.read_text()))
     except OSError:
         return entry["netlist"]
-    return "extracted core, other blocks schematic" if merged else entry["netlist"]
+    origin = "extracted core, other blocks schematic" if merged else entry["netlist"]
+    return f"model, fitted on the {origin}" if row["figure"].startswith("model.") else origin
 
 
 def table(folders):

@@ -11,13 +11,13 @@
 //
 //   GM               transconductance of one branch, differential output current over input voltage (S)
 //   ZC               one branch into the shared load, output at 1025 MHz over baseband current at 25 MHz (Ohm)
-//   C3               third-order coefficient of the transconductor relative to its linear term (1/V^2)
+//   C3               third-order coefficient relative to the linear term, transconductor and conversion (1/V^2)
 //   GAIN_ERROR       Q gain over I gain, minus 1
 //   PHASE_ERROR_DEG  I/Q phase error, Q lagging beyond 90 degrees (deg)
 //   OFFSET_I         input-referred offset of the I channel (V)
 //   OFFSET_Q         input-referred offset of the Q channel (V)
-//   AM               relative gain change per volt of vdd (1/V)
-//   PM               output phase change per volt of vdd (rad/V)
+//   AM               relative gain change per volt of vdd ripple at 62.5 MHz (1/V)
+//   PM               output phase change per volt of vdd ripple at 62.5 MHz (rad/V)
 //
 // i_in and q_in are the differential baseband voltages at the pins, dvdd is vdd minus its nominal.
 
