@@ -397,12 +397,16 @@ def draw_spectrum(spectra, path):
     save(canvas, path)
 
 
-def draw_compression(curves, points, limit, cim3_limit, path):
+def draw_compression(curves, points, limit, cim3_limit, transconductor, path):
     canvas, (gain, cim3) = new_figure(2)
     for corner, curve in curves.items():
         colour = COLOURS.get(corner)
         gain.plot(curve["amplitude_mv"], curve["gain_db"], color=colour, label=corner)
         cim3.plot(curve["amplitude_mv"], curve["cim3_dbc"], color=colour, label=corner)
+        amplitudes, levels, harmonics, whole = transconductor[corner]
+        gain.plot(amplitudes, levels, "x", color=colour, markersize=4)
+        cim3.plot(amplitudes, harmonics, "x", color=colour, markersize=4)
+        cim3.plot([200], [whole], "s", color=colour, markersize=4)
         amplitude, beyond = points[corner]
         level = np.interp(amplitude, curve["amplitude_mv"], curve["gain_db"])
         gain.plot([amplitude], [level], "o" if not beyond else ">", color=colour, markersize=5)
@@ -753,7 +757,16 @@ def gather(arguments):
     sheet.p1db_row = main.row_of_figure("model.ip1db_mv")
     sheet.p1db = at_every(main, sheet.p1db_row, corners)
     sheet.model_source = origin(main, sheet.p1db_row, corners)
-    logs = {corner: model_log(model / corner / "command.log", ("iq_phase_error_deg", "iq_gain_error_pct"), ("ip1db_beyond_sweep",)) for corner in corners}
+    amplitudes = (50, 100, 200, 300, 400, 600, 800)
+    transconductor = tuple(f"gm_gain_change_db_{millivolts}mv" for millivolts in amplitudes)
+    harmonic = tuple(f"gm_hd3_dbc_{millivolts}mv" for millivolts in amplitudes)
+    logs = {corner: model_log(model / corner / "command.log",
+                              ("iq_phase_error_deg", "iq_gain_error_pct", "small_signal_gain_db", "transistor_cim3_dbc") + transconductor + harmonic,
+                              ("ip1db_beyond_sweep",)) for corner in corners}
+    sheet.transconductor = {corner: (np.array(amplitudes, dtype=float),
+                                     logs[corner]["small_signal_gain_db"] + np.array([logs[corner][name] for name in transconductor]),
+                                     np.array([logs[corner][name] for name in harmonic]),
+                                     logs[corner]["transistor_cim3_dbc"]) for corner in corners}
     sheet.beyond = {corner: logs[corner].get("ip1db_beyond_sweep") == 1 for corner in corners}
     sheet.image_grid = model_table(model / "tt/image.csv", ("gain_error_pct", "phase_error_deg", "image_rejection_db"))
     sheet.image_phase = model_table(model / "tt/image_phase.csv", ("phase_error_deg", "image_rejection_db"))
@@ -881,10 +894,17 @@ def plots_text(sheet):
         f"against the stretch target of {limit_text(row)} mV. "
         "A point at the end of the sweep means that the gain has not fallen 1 dB within the sweep.",
         "",
+        "The model's third-order term is fitted to the transconductor's gain against amplitude at the 25 MHz tone up to 400 mV, "
+        "and the crosses are that transconductor's own gain and third harmonic on transistors, from the same bench. "
+        "The model holds up to 400 mV, the end of its fit, and above it the crosses show how far the transconductor departs from the cubic. "
+        "Its third harmonic is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, "
+        "so the model's counter-IM3 reads low and the row ``counter_im3`` is judged on the transistor ssb run (squares).",
+        "",
     ]
     text += figure_block("datasheet_compression.png",
                          f"Gain and counter-IM3 against baseband amplitude at {listed}, with the 1 dB compression points, "
-                         f"from the {sheet.model_source} in ``{main.command}``.")
+                         f"from the {sheet.model_source} (lines), the transconductor alone on transistors (crosses) "
+                         f"and the whole circuit on transistors at 200 mV (squares), in ``{main.command}``.")
 
     (low, low_label), (high, high_label) = sheet.limits
     text += heading("Image suppression against I/Q error")
@@ -946,7 +966,7 @@ def draw(sheet, out):
     out.mkdir(parents=True, exist_ok=True)
     draw_spectrum(sheet.spectra, out / "datasheet_spectrum.png")
     points = {corner: (sheet.p1db[corner], sheet.beyond[corner]) for corner in sheet.corners}
-    draw_compression(sheet.curves, points, sheet.p1db_row["min"], sheet.cim3_row.get("max"), out / "datasheet_compression.png")
+    draw_compression(sheet.curves, points, sheet.p1db_row["min"], sheet.cim3_row.get("max"), sheet.transconductor, out / "datasheet_compression.png")
     draw_image(sheet.image_grid, sheet.image_phase, sheet.transistors, sheet.limits, out / "datasheet_image.png")
     draw_duty(sheet.duty[0], sheet.limits, out / "datasheet_duty.png")
     bins, dbc, _ = sheet.ripple

@@ -41,7 +41,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - A beta-multiplier current falls at slow while R rises, so the sink current nearly vanishes at the input peak and the clamp loses gain.
      - high
      - I_B from a current that tracks 1/R, I_B R near 0.45 V at every corner, sinks with V_dsat under 0.1 V at peak current.
-     - Row ``counter_im3`` at slow; ``benches/gmloop.sp`` at both input extremes, and its ``ib_r_v`` (the PMOS source's current at zero input times the degeneration at that corner) at every corner. The model's ``ip1db_mv`` is not covered yet.
+     - Row ``counter_im3`` at slow; ``benches/gmloop.sp`` at both input extremes, and its ``ib_r_v`` (the PMOS source's current at zero input times the degeneration at that corner) at every corner. Row ``input_p1db`` on the model's ``ip1db_mv`` (``benches/model_bench.py`` with ``model/``), whose cubic is fitted to the transconductor's gain against amplitude at the 25 MHz tone at each corner. The model does not compress by 1 dB within its 800 mV sweep, so the figure is a lower bound (doc/design_notes.rst, Model).
    * - 7
      - A clock that starts at one level leaves a 400 mV differential offset on the coupling capacitors, which skews I and Q early in the window.
      - medium
@@ -61,7 +61,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - The output carries switch and load drains, the MIM bottom plate and the route, about 165 fF per side rather than 100, so the gain at slow falls.
      - medium
      - Output capacitance budgeted device by device at 380 fF per side, R about 650 Ohm, I_B about 0.7 mA.
-     - Row ``conversion_gain`` at slow. The model's ``gain_error_db`` is not covered yet.
+     - Row ``conversion_gain`` at slow; row ``model_gain_agreement`` (``benches/model_bench.py``), the model's gain against one transistor ssb run at the same corner.
    * - 11
      - At the sizes the currents suggest, the input offset sigma is about 3.3 mV and about 15 % of 16-sample sets miss -26 dBc of carrier.
      - medium
