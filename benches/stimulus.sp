@@ -1,12 +1,16 @@
 * awaiq bench stimulus: clock, baseband and the modulator
 .include ../cells/awaiq.sp
 
-.param ckswing=0.2 ckcm=0.9 bbamp=0.2 bbcm=1.0
+.param ckswing=0.2 ckcm=0.9 ckduty=0.5 bbamp=0.2 bbcm=1.0
 .param ckhigh={ckcm+ckswing/2} cklow={ckcm-ckswing/2}
 
+* ckduty moves the falling edge of ckp only
+* the shift is added to the default edge times, so ckduty = 0.5 gives those times exactly
+.param ckshift={500p*(ckduty-0.5)}
+
 * 2 GHz clock, 50 Ohm per line, starting at its mid level
-vckp ckpsource 0 pwl(0 {ckcm} 25p {ckhigh} 225p {ckhigh} 275p {cklow} 475p {cklow} 525p {ckhigh}) r=25p
-vckn cknsource 0 pwl(0 {ckcm} 25p {cklow} 225p {cklow} 275p {ckhigh} 475p {ckhigh} 525p {cklow}) r=25p
+vckp ckpsource 0 pwl(0 {ckcm} 25p {ckhigh} {225p+ckshift} {ckhigh} {275p+ckshift} {cklow} 475p {cklow} 525p {ckhigh}) r=25p
+vckn cknsource 0 pwl(0 {ckcm} 25p {cklow} {225p+ckshift} {cklow} {275p+ckshift} {ckhigh} 475p {ckhigh} 525p {cklow}) r=25p
 rckp ckpsource ckp 50
 rckn cknsource ckn 50
 
