@@ -4,8 +4,9 @@ PYTHON ?= python3
 JOBS ?= 4
 SHORTEST := ssb startup cmloop gmloop biasloop
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
+DUTIES := 0.48,0.485,0.49,0.495,0.5,0.505,0.51,0.515,0.52
 
-.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch layout clean
+.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch duty layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -52,6 +53,12 @@ mismatch:
 	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 100 -j $(JOBS) --out build/mismatch
 	$(PYTHON) doc/mismatch.py build/mismatch "signoff sim signoff/awaiq.toml ssb --corner tt --samples 100" > doc/mismatch.md.new
 	mv doc/mismatch.md.new doc/mismatch.md
+
+# ssb at tt over the clock duty, at the nominal clock swing; failing points are recorded, not fatal
+duty:
+	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2 -j $(JOBS) --out build/duty
+	$(PYTHON) doc/clock_duty.py build/duty "signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2" $(DUTIES) > doc/clock_duty.md.new
+	mv doc/clock_duty.md.new doc/clock_duty.md
 
 # drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
 # magic crashes without a HOME, so it is lent build/ where HOME is unset
