@@ -116,7 +116,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - The image figures of 100 dB and more came from exact symmetry and an exact 50 % clock duty. 1 % of duty error is about 1.8 degrees of I/Q phase error, near 36 dB of image.
      - medium
      - State the clock duty that the image rows need, from a duty sweep at tt.
-     - Not covered yet: the datasheet's curve of image suppression against clock duty
+     - Row ``image_suppression_clock_duty`` (ssb at tt with ``ckduty`` = 0.49 and 0.51); ``doc/clock_duty.md`` (``make duty``, ssb at tt from 48 % to 52 % of clock duty), which states the duty range that holds 28 dB and 35 dB of image
    * - C7
      - The divider had no source followers, which the specification asks for.
      - medium

@@ -49,13 +49,13 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 | `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.74 | 62.65 | 63.68 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-In the last `signoff run`, `signoff/awaiq.toml` ends SIGNOFF OPEN, because the model's row `model_gain_agreement` is not built yet, and `signoff/awaiq_branch.toml` ends SIGNOFF PASS. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The open items, printed from `signoff/pending` at the end of every test run, are the model's parts and the plan budgets still missed.
+In the last `signoff run`, `signoff/awaiq.toml` ends SIGNOFF OPEN, because the model's row `model_gain_agreement` is not built yet, and `signoff/awaiq_branch.toml` ends SIGNOFF PASS. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The open items, printed from `signoff/pending` at the end of every test run, are the model's parts and the plan budgets still missed.
 
 ![Output spectrum at tt, slow and fast](doc/ssb_spectrum.png)
 
 The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
 
-Three longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
+Four longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
 
 ## Commands
 
@@ -67,6 +67,7 @@ Three longer runs are make targets, and each writes its table in `doc/` with the
 | `make headroom` | the slow-corner headroom tables in `doc/headroom_slow.md` |
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
+| `make duty` | the clock-duty table in `doc/clock_duty.md` |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` of both configurations |
 
