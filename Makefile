@@ -6,7 +6,7 @@ SHORTEST := ssb startup cmloop gmloop biasloop
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 DUTIES := 0.48,0.485,0.49,0.495,0.5,0.505,0.51,0.515,0.52
 
-.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch duty layout clean
+.PHONY: ssb test meas signoff cases plots results headroom crossings mismatch duty noise layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -59,6 +59,15 @@ duty:
 	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2 -j $(JOBS) --out build/duty
 	$(PYTHON) doc/clock_duty.py build/duty "signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2" $(DUTIES) > doc/clock_duty.md.new
 	mv doc/clock_duty.md.new doc/clock_duty.md
+
+# output noise at tt with the switches held, on the extracted core and, for device names, the schematic
+# the ssb run gives the conversion gain that scales the running estimate
+noise:
+	-signoff sim signoff/awaiq.toml noise --corner tt --samples 0 -j 1 --out build/noise
+	-signoff sim signoff/awaiq.toml noise --corner tt --samples 0 --schematic -j 1 --out build/noise_schematic
+	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 -j $(JOBS) --out build/noise_ssb
+	$(PYTHON) doc/noise.py build/noise build/noise_schematic build/noise_ssb "signoff sim signoff/awaiq.toml noise --corner tt --samples 0" "signoff sim signoff/awaiq.toml ssb --corner tt --samples 0" > doc/noise.md.new
+	mv doc/noise.md.new doc/noise.md
 
 # drawn core: gds, Magic's extraction and the merged netlist that signoff simulates
 # magic crashes without a HOME, so it is lent build/ where HOME is unset
