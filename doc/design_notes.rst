@@ -173,6 +173,9 @@ Counter-IM3 at slow
 PMOS headroom read from ngspice
    ngspice reports ``vds`` and ``vdsat`` of a pfet_01v8 as positive magnitudes, so the first headroom table showed every PMOS as crushed. ``meas/headroom.py`` takes the margin on magnitudes.
 
+Noise bench with a static clock
+   With the clock static (ckp high) and nothing else held, the operating point of the whole modulator put all four LO lines at 1.215 V and every latch node at 1.504 V, so no switch was held. The clock input and the LO buffers are both AC-coupled, so a static clock reaches neither the latch clock pairs nor the buffer pairs, and a divider with a balanced clock rests at its symmetric point. Holding the clock pair gates at the clock's crest (13 uA through each 6 kOhm bias resistor) with a ``.nodeset`` on the latch nodes still gave the symmetric point. ``benches/noise.sp`` now holds the LO lines with DC currents of half each buffer's tail, which gives the levels of a fully switched buffer (1.443 V and 0.987 V at tt), and leaves the divider at its symmetric point, where it makes 0.0011 % of the output noise power (``make noise``, ``doc/noise.md``). ngspice on a copy of the ssb run at tt gives LO crests of 1.479 V and 0.924 V over the window, so the held switches are driven a little less hard than the running ones at their crests.
+
 Thin margins
 ------------
 

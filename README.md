@@ -68,6 +68,7 @@ Four longer runs are make targets, and each writes its table in `doc/` with the 
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make duty` | the clock-duty table in `doc/clock_duty.md` |
+| `make noise` | the output noise estimate with the switches held in `doc/noise.md`, on the extracted core and the schematic, with an ssb run at tt for the conversion gain |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` of both configurations |
 
@@ -96,8 +97,9 @@ Four longer runs are make targets, and each writes its table in `doc/` with the 
 | biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
 | coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
 | divider, gm | block benches of the LO divider and the transconductor, run by hand | |
+| noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 0.46 s |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 1 minute 28 seconds of wall time on 8 cores, layout included. biasloop and coregm are command benches: `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider and gm benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`).
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 1 minute 28 seconds of wall time on 8 cores, layout included. biasloop and coregm are command benches: `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm and noise benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, or `noise`). The noise time is from `make noise`.
 
 ## Files
 
@@ -109,4 +111,4 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
 | `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
 | `tests/` | tests of the measurement code and the finger merge, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, headroom, crossing and mismatch tables, plots and their generators |
+| `doc/` | design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
