@@ -633,6 +633,9 @@ def noise(path):
         if not values:
             raise InputError(f"{shown(path)} gives no {name}")
         if len(values) > 1:
+            # a table with an extracted and a schematic column gives the extracted core's figure
+            values = {entry for entry in values if entry[1] and "extracted" in entry[1]} or values
+        if len(values) > 1:
             raise InputError(f"{shown(path)} gives several values of {name}: {sorted(value for value, _ in values)}")
         value, origin = values.pop()
         if origin is None:
