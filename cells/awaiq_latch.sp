@@ -31,9 +31,11 @@ xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=128 l=0.5 nf=32 ad=18.6 as=19
 xfollowp vdd qp outp vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.2 ps=12.6
 xfollown vdd qn outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as=1.74 pd=25.2 ps=12.6
 
-* follower pull-downs, 2.2 kOhm each into a shared sink of 15 mirror units
+* follower pull-downs, 3.6 kOhm each into a shared sink of 9 mirror units
 * the sink sets the current, so it holds still while vdd moves, and its capacitance sits on the common node
-xpullp outp common vss sky130_fd_pr__res_high_po w=0.69 l=3.5
-xpulln outn common vss sky130_fd_pr__res_high_po w=0.69 l=3.5
-xsink common nbias vss vss sky130_fd_pr__nfet_01v8 w=60 l=0.5 nf=15 ad=8.7 as=9.86 pd=64.4 ps=73
+* 9 units keep the divider within 3.2 mA at tt, and the falling follower edges slew on this current
+* 3.6 kOhm drops 0.31 V at 87 uA, more than the 0.21 V peak of the follower swing, so the swing is not clipped
+xpullp outp common vss sky130_fd_pr__res_high_po w=0.69 l=6.6
+xpulln outn common vss sky130_fd_pr__res_high_po w=0.69 l=6.6
+xsink common nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.22 as=6.38 pd=38.6 ps=47.2
 .ends awaiq_latch
