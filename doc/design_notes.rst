@@ -27,7 +27,7 @@ Divider
 Source followers and buffer coupling
    Each latch drives its LO buffer through a pair of lvt source followers, as the specification asks. The latches are joined from their load nodes, so the followers sit outside the loop. The follower outputs reach the buffer pair through 810 fF MIM capacitors, and 41 kOhm resistors hold the pair gates at a level 0.43 V below vdd. The coupling removes the follower's level shift of about 0.75 V at slow, which left no room for the buffer pair and tail in any DC-coupled circuit tried (entries below). The gates swing about 0.47 V around that level, close to the swing that the latch nodes gave them before, so the standard-Vt pair and its tail keep their old operating point.
 
-   Each follower is pulled down through 2.2 kOhm into a sink shared by the pair. The resistors put little capacitance on the outputs, and the shared sink sets the current, so it does not follow vdd. The latch loads return to vdd with a 0.6 V swing, because the followers and the coupling pass about 75 % of it. The latch tails and follower sinks take their bias through a 95 kOhm and 1.8 pF filter, because supply ripple reaches ``ibn`` through the bias block and those currents set the LO timing. The buffer tails stay on the unfiltered line, so the LO levels answer the supply as they did before.
+   Each follower is pulled down through 3.6 kOhm into a sink shared by the pair. The resistors put little capacitance on the outputs, and the shared sink sets the current, so it does not follow vdd. The latch loads return to vdd with a 0.6 V swing, because the followers and the coupling pass about 75 % of it. The latch tails and follower sinks take their bias through a 95 kOhm and 1.8 pF filter, because supply ripple reaches ``ibn`` through the bias block and those currents set the LO timing. The buffer tails stay on the unfiltered line, so the LO levels answer the supply as they did before.
 
    The figures below come from the schematic. Headroom is taken with ``meas.headroom --under xdivider`` on ``signoff sim signoff/awaiq.toml ssb --corner slow``, the LO figures from ``signoff sim signoff/awaiq.toml divider``, and the spur from ``signoff sim signoff/awaiq.toml ripple --corner slow``.
 
@@ -43,7 +43,7 @@ Source followers and buffer coupling
    Ripple spur at slow                           -40.37 dBc      -40.27 dBc
    ============================================  ==============  ==================
 
-   The divider draws 0.2 mA more than the plan's 3.2 mA, most of it in the follower sinks.
+   The table was taken with 2.2 kOhm pull-downs on sinks of 15 mirror units, before the change under Divider current.
 
 DC-coupled followers at slow
    Four circuits fed the buffer pair straight from the followers, and none kept both the 50 mV headroom and the LO edges at slow. The fourth was run in ngspice directly with the model header that ``signoff sim`` writes for the corner, as were the circuits of the next three entries.
@@ -85,6 +85,35 @@ Clock pair margin at slow
 
 Clock coupling time constant
    With the gate capacitance counted, the clock coupling decayed with 4.0 ns at slow against the 4 ns bound. The bias resistors were cut from 6.5 kOhm to 6 kOhm, giving 3.2 ns.
+
+Divider current
+   The divider drew 3.40 mA at tt against the plan's 3.2 mA, and the whole circuit 9.99 mA against 9.7 mA. Of the divider's current, the latch tails took 1.23 mA, the buffer tails 1.53 mA, the follower sinks 0.58 mA and the level sinks 0.06 mA, so the follower sinks held the excess over the plan's 0.8 mA for each latch. Each follower sink was cut from 15 to 9 mirror units (0.29 mA to 0.17 mA at tt), and the pull-downs were raised from 2.2 kOhm to 3.6 kOhm, which keeps the 0.31 V drop that lets the 0.21 V peak of the follower swing pass unclipped.
+
+   Both columns come from ``signoff sim signoff/awaiq.toml ssb ripple divider --corner tt,slow,fast --samples 0 -j 3``, run on each version. The divider bench is schematic, and the ssb and ripple rows run the extracted core with the other blocks as schematic. Each cell gives tt, slow and fast.
+
+   ==========================================  =========================  =========================
+   Figure                                      15 units, 2.2 kOhm         9 units, 3.6 kOhm
+   ==========================================  =========================  =========================
+   Divider current (``idd_ma``)                3.40, 3.23, 3.52 mA        3.17, 3.02, 3.28 mA
+   Whole circuit current                       9.99, 9.11, 11.38 mA       9.76, 8.91, 11.12 mA
+   LO edge (``lo_edge_ps``)                    90.6, 89.7, 94.3 ps        95.2, 94.8, 97.5 ps
+   LO delay (``lo_delay_ps_per_mv``), ps/mV    -0.006, -0.012, 0.008      -0.005, -0.011, 0.009
+   Image suppression                           93.9, 96.7, 87.5 dB        89.5, 90.0, 86.0 dB
+   Image suppression, 400 mV clock             90.7, 88.9, 89.1 dB        85.8, 83.2, 85.7 dB
+   Function margin                             47.8, 49.3, 46.0 dB        48.0, 49.3, 46.4 dB
+   Function margin, 400 mV clock               48.0, 49.2, 48.3 dB        48.2, 49.3, 48.6 dB
+   Counter-IM3                                 -47.8, -49.3, -46.0 dBc    -48.0, -49.3, -46.4 dBc
+   Conversion gain                             0.98, 0.00, 1.27 dB        1.05, 0.09, 1.33 dB
+   Carrier feedthrough                         -67.0, -68.2, -66.3 dBc    -66.1, -67.1, -65.6 dBc
+   Ripple spur                                 -51.8, -48.1, -54.7 dBc    -51.7, -48.1, -54.6 dBc
+   Image suppression with ripple               100.1, 101.6, 103.2 dB     99.7, 100.3, 102.4 dB
+   ==========================================  =========================  =========================
+
+   Over the 16 seeds of ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 3`` (extracted core), the worst image suppression moved from 36.66 dB to 36.24 dB at seed 12 and the worst carrier from -32.99 dBc to -32.98 dBc at seed 4. In ``make headroom`` (schematic) the least divider margin at slow rose from 128 mV to 145 mV, because the sinks now keep 149 mV, and the transconductor cascode fell from 80 mV to 75 mV with the 400 mV baseband. With the 400 mV clock, ``meas.headroom --under xdivider`` on ``signoff sim signoff/awaiq.toml ssb --corner slow --schematic --samples 0 --at bbamp=0.2,0.4 -j 2`` leaves the clock pair lowest in the divider at 80 mV, as before.
+
+   The LO edges are 3 to 5 ps slower, because the falling follower output now slews on 87 uA instead of 145 uA, and the follower current falls to 5 uA at tt on that edge (26 uA before). Lower pull-downs of 3.0 kOhm and 2.6 kOhm, and 8 um followers, were tried on the divider bench with the 9-unit sink. Each changed the LO edge by less than 2 ps, and the lower pull-downs cut the LO swing at fast by 12 mV and 23 mV, so none was taken. Image suppression above 80 dB is still settling in the 40 ns window, and the change lowers it by about 5 dB in later windows too. The ssb deck at tt, run in ngspice to 160 ns, gives 99.6 dB and 102.8 dB in the windows from 80 ns and 120 ns before the change, and 94.6 dB and 97.9 dB after it.
+
+   The change is kept, because every row holds at every corner. Function, counter-IM3, gain, ripple spur and the mismatch rows move by at most 0.5 dB, the image and carrier figures that move further stay above 83 dB and below -65 dBc, the LO delay stays within 0.011 ps/mV against the plan's 0.08 ps/mV, and the least divider margin at slow rises from 128 mV to 145 mV. The whole circuit stays 0.06 mA over the plan's 9.7 mA, outside the divider.
 
 Branch
 ------
