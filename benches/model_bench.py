@@ -3,10 +3,15 @@
 python3 benches/model_bench.py
 
 A command bench: every deck runs in $SIGNOFF_DIR beside $SIGNOFF_HEADER and $SIGNOFF_NETLIST,
-so the drawn core's extraction is what the model is fitted to. Prints name = value figures.
+so the drawn core's extraction is what the model is fitted to. The model's parameters come from
+  divider.sp            PHASE_ERROR_DEG, and the LO levels that the gm deck holds
+  model_gm.sp           GM and GAIN_ERROR (AC at 25 MHz), OFFSET_I and OFFSET_Q (op), and the
+                        transconductor's part of C3 (fundamental against amplitude at 25 MHz)
+  model_conversion.sp   ZC and the conversion's part of C3 (current injected into the I quad),
+                        AM and PM (sidebands of 62.5 MHz supply ripple)
+and ssb.sp is the transistor run that the model's gain is compared with. Prints name = value figures.
 """
 
-import cmath
 import math
 import os
 import re
@@ -42,7 +47,7 @@ class BenchError(Exception):
     pass
 
 
-def uncommented(text):
+def without_includes(text):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
 
 
@@ -78,7 +83,7 @@ def with_ports(text, subckt, renamed, ports):
 def probe_top(netlist):
     """awaiq as awaiq_probe, its I branch's srcp and srcn brought out as ports."""
     branch = with_ports(netlist, "awaiq_branch", "awaiq_branch_probe", ["srcp", "srcn"])
-    top = uncommented((ROOT / "cells/awaiq.sp").read_text())
+    top = without_includes((ROOT / "cells/awaiq.sp").read_text())
     lines, found = [], 0
     for line in logical_lines(top):
         words = line.split()
@@ -101,7 +106,7 @@ def compose(folder, deck, name, levels):
     includes = [".include header.spice", ".include cells.spice"] + [f".include {level}" for level in levels]
     stimulus = ".include stimulus.sp"
     if any(line.strip().lower() == stimulus for line in body):
-        (folder / "stimulus.sp").write_text(uncommented((ROOT / "benches/stimulus.sp").read_text()))
+        (folder / "stimulus.sp").write_text(without_includes((ROOT / "benches/stimulus.sp").read_text()))
     (folder / f"{name}.sp").write_text("\n".join(body[:1] + includes + body[1:]) + "\n")
 
 
@@ -178,8 +183,8 @@ def main():
         return 1
     (folder / "cells.spice").write_text(netlist)
     (folder / ".spiceinit").write_text("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
-    (folder / "awaiq_divider.sp").write_text(uncommented((ROOT / "cells/awaiq_divider.sp").read_text()))
-    (folder / "awaiq.sp").write_text(uncommented((ROOT / "cells/awaiq.sp").read_text()))
+    (folder / "awaiq_divider.sp").write_text(without_includes((ROOT / "cells/awaiq_divider.sp").read_text()))
+    (folder / "awaiq.sp").write_text(without_includes((ROOT / "cells/awaiq.sp").read_text()))
     cpu = 0.0
 
     try:
