@@ -41,9 +41,13 @@ xcgate gatecap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrgate gate gatecap vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * transconductor sinks
-* copies of xmn, 50 uA each
-xgmi ibp_gmi gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=5 ad=7 as=7 pd=50 ps=50
-xgmq ibp_gmq gate vss vss sky130_fd_pr__nfet_01v8 w=40 l=2 nf=5 ad=7 as=7 pd=50 ps=50
+* 45 uA from xmn and 5 uA from the beta multiplier, 50 uA each at tt
+* the beta share rises at 85 C, where the clamping loop has the least gain at the tone
+* a larger share would take i_b r under 0.45 V at slow
+xgmi ibp_gmi gate vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
+xgmbetai ibp_gmi nbias vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=2 ad=0.5 as=0.5 pd=4.3 ps=4.3
+xgmq ibp_gmq gate vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
+xgmbetaq ibp_gmq nbias vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=2 ad=0.5 as=0.5 pd=4.3 ps=4.3
 
 * common-mode reference
 * 20 uA through 24 kOhm from vdd
@@ -63,9 +67,15 @@ xmq pgate pgate vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.9 as=2.9 pd=2
 * halves the output ripple at 62.5 MHz
 xcpgate pgate vdd sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
-* divider and cmfb sources
-* 40 uA and 10 uA, saturated down to vdd 1.5 V at slow
+* divider source
+* 40 uA, saturated down to vdd 1.5 V at slow
 xdiv ibn_div pgate vdd vdd sky130_fd_pr__pfet_01v8 w=32 l=1 nf=4 ad=5.8 as=5.8 pd=38 ps=38
-xcmi ibn_cmi pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17
-xcmq ibn_cmq pgate vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.3 as=2.3 pd=17 ps=17
+
+* cmfb and level shifter unit
+* 5 uA from pgate and 5 uA from pbias, 10 uA at tt, so the shifters speed up at 85 C
+* only half from pbias, because the beta multiplier's current follows vdd
+xcmi ibn_cmi pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=9 ps=9
+xcmbetai ibn_cmi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.38 l=1 ad=1.3 as=1.3 pd=9.7 ps=9.7
+xcmq ibn_cmq pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=9 ps=9
+xcmbetaq ibn_cmq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.38 l=1 ad=1.3 as=1.3 pd=9.7 ps=9.7
 .ends awaiq_bias
