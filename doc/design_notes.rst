@@ -162,7 +162,92 @@ Loop benches without a sign check
    cmloop and gmloop took 180 degrees plus the phase at unity gain without looking at the loop gain at DC, so a reversed sign or a dead operating point could pass. Both now print -1 when the real part of the loop gain at the lowest frequency is not above zero or its magnitude is under 1. A reversed injection sign in either bench and a gm bias pulled to vdd both print -1.
 
 I_B R of the transconductor
-   ``startup`` printed the 50 uA reference times 651 Ohm, not the transconductor's I_B R. ``gmloop`` now prints ``ib_r_v``, the PMOS source current at zero input times the degeneration read from its own current at +400 mV. It is 0.469, 0.475 and 0.469 V at tt, slow and fast.
+   ``startup`` printed the 50 uA reference times 651 Ohm, not the transconductor's I_B R. ``gmloop`` now prints ``ib_r_v``, the PMOS source current at zero input times the degeneration read from its own current at +400 mV. It is 0.467, 0.454 and 0.491 V at tt, slow and fast, and was 0.469, 0.475 and 0.469 V before part of I_B came from the beta multiplier (see "Counter-IM3 budget at fast").
+
+Counter-IM3 budget at fast
+   On the extracted core, counter-IM3 was -45.99 dBc at fast against the plan's -46 dBc budget, and -41.85 and -41.78 dBc at the crossings slow_hot and fast_high_rc. Most of it is the transconductor's own third harmonic at the tone, -47.1 dBc at fast (``gm_hd3_dbc_200mv`` of ``signoff sim signoff/awaiq.toml model --corner fast``), which the clamping loop's gain at 25 MHz sets. The drawn core stays as it is, so only the bias currents were changed. The run's deck at fast, rerun in ngspice with one bias changed, gave the sensitivities below.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change at fast
+        - Counter-IM3
+      * - None
+        - -45.99 dBc
+      * - CMFB and level-shifter unit (``ibn_cmi``, ``ibn_cmq``) 1.2, 1.5 and 2 times larger
+        - -46.85, -48.09 and -49.71 dBc
+      * - I_B 5 % larger
+        - -47.28 dBc
+      * - Output common mode 40 mV higher and lower
+        - -46.18 and -45.85 dBc
+      * - About 1.8 pF of MIM on each of the four branch bias lines
+        - -45.98 dBc
+
+   At fast_high_rc the unit counts for less (1.5 times, -42.52 dBc) and I_B for more (10 % larger, -44.91 dBc). Both currents add to the supply current, which was already 9.99 mA at tt, so each attempt keeps the current at tt and moves it only at the other corners.
+
+   #. The unit 1.45 times larger, paid for with 3.5 % less I_B, which puts I_B R at the plan's 0.45 V. The rerun decks gave -48.68 dBc at tt and -46.96 dBc at fast with 9.97 mA at tt. The CMFB tail takes the same unit, so its trim current grew with it. The CM loop margin fell to 54.8, 54.0 and 58.7 degrees at tt, slow and fast, and the output common mode sat 40 to 45 mV low (cmloop, deck rerun). Dropped.
+   #. The whole unit from ``pbias`` of the beta multiplier, 10 uA at tt. That current rises with temperature and with low resistors, where the loop is weakest. Counter-IM3 was -47.89, -48.50 and -47.77 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). The beta multiplier's current moves about 16 % per volt of vdd, though, so after the 100 us ramp the bias settled 3.05, 4.39 and 2.78 us after vdd passed 90 %, against 0, 0.44 and 0 us before (startup). The CM loop margin at fast fell to 59.7 degrees and the output common mode sat 33 mV low. Dropped.
+   #. Half of the unit and a tenth of I_B from the beta multiplier, the rest from the reference, sized so that both are unchanged at tt. At fast the unit is 1.15 times and I_B 1.05 times its former value, at slow 0.89 and 0.96 times. This is kept.
+
+   The figures of the kept change come from the extracted core with ``signoff sim signoff/awaiq.toml BENCH --corner tt,slow,fast --samples 0``. coregm was run with ``signoff/awaiq_branch.toml``, and the headroom on the schematic with ``signoff sim signoff/awaiq.toml ssb --corner slow --schematic --at bbamp=0.2,0.4`` and ``python3 -m meas.headroom RUN --under xbranchi``.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before, tt, slow, fast
+        - Now, tt, slow, fast
+      * - Counter-IM3 (ssb)
+        - -47.83, -49.29, -45.99 dBc
+        - -47.83, -48.12, -47.94 dBc
+      * - Transconductor third harmonic at 200 mV (model)
+        - fast -47.1 dBc
+        - -47.1, -47.1, -49.2 dBc
+      * - Conversion gain (ssb)
+        - 0.98, 0.00, 1.27 dB
+        - 0.98, 0.02, 1.18 dB
+      * - Image suppression (ssb)
+        - 93.9, 96.7, 87.5 dB
+        - 93.8, 96.6, 87.8 dB
+      * - Ripple spur (ripple)
+        - -51.84, -48.06, -54.69 dBc
+        - -51.83, -47.81, -54.84 dBc
+      * - Supply current at tt (ssb)
+        - 9.985 mA
+        - 9.987 mA
+      * - CM loop margin and output common-mode error (cmloop)
+        - 62.7, 59.9, 67.7 deg and 0.9, -14.5, 15.5 mV
+        - 62.7, 61.7, 65.2 deg and 1.0, -7.6, 1.2 mV
+      * - Clamping loop margin (gmloop, coregm)
+        - 61.8, 62.4, 62.6 and 62.7, 62.7, 63.7 deg
+        - 61.8, 63.3, 61.5 and 62.7, 63.5, 62.5 deg
+      * - Bias loop margin (biasloop)
+        - 79.8, 78.8, 79.0 deg
+        - 79.8, 78.7, 79.1 deg
+      * - Start-up, worse ramp (startup)
+        - 0.34, 0.59, 0.21 us
+        - 0.34, 0.59, 0.21 us
+      * - I_B R (``ib_r_v`` of gmloop)
+        - 0.469, 0.475, 0.469 V
+        - 0.467, 0.454, 0.491 V
+      * - Least V_DS - V_dsat in the branch at slow, 200 and 400 mV
+        - 85 and 57 mV
+        - 79 and 54 mV
+
+   At the crossings (``signoff sim signoff/crossings/awaiq.toml ssb startup cmloop gmloop biasloop --corner slow_hot,fast_low_supply,slow_low_rc,fast_high_rc --samples 0``) counter-IM3 is -42.34, -46.91, -50.91 and -42.76 dBc, against -41.85, -45.27, -51.39 and -41.78 dBc before. Every loop keeps at least 55.3 degrees there (cmloop at slow_low_rc, 53.8 before), and start-up is unchanged.
+
+   The budget is met at tt, slow and fast, but not at slow_hot and fast_high_rc. Those crossings have the resistors high, so I_B, which tracks 1/R, is at its lowest while the capacitors are at their highest. About 12 % more I_B would be needed there. A flat 12 % costs about 0.7 mA at tt, over the 9.99 mA, and a larger beta share takes I_B R at slow under 0.45 V, which the modulation index does not allow. -42.34 dBc at slow_hot is the best figure.
+
+   The four new devices lie ahead of the branches in the netlist, so the 16 mismatch seeds now draw other offsets (see "Mismatch samples moved"). ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16`` gives -30.61 dBc of carrier at worst (sample 9) and 35.90 dB of image (sample 8). In copies of the decks of samples 1, 4 and 9 with the four devices moved behind the branches, the carrier read -36.97, -33.01 and -37.01 dBc, against -36.97, -32.99 and -37.00 dBc before the change, so the offsets themselves did not move.
+
+Input offset budget
+   The plan allows 2 mV of input offset sigma per channel. The estimate used here places 200 copies of the transconductor in one ngspice deck, each fed from ideal bias currents at their tt values, runs it with the kit's mismatch at three seeds, and takes the offset of each copy as its differential mirror current at zero input over its transconductance. The deck uses the model header that ``signoff sim`` writes for tt. Over these 600 draws the present cell reads 2.24 mV. Every variant below was run with the same draws, so the differences are closer than the value itself. By the same means the input pair gives about 0.4 mV, the PMOS sources about 1.1 mV and the sink and mirror pairs the remaining 1.9 mV. Two sets of 100 ssb seeds fit 2.14 mV (before the bias change above) and 2.41 mV (after it, which moved the draws), so one set of 100 seeds pins the sigma only to about 10 %.
+
+   #. I_B R lowered to the plan's 0.45 V (3.5 % less I_B, in the bias only). The estimate fell 2.3 % to 2.19 mV. Counter-IM3 on the extracted core went to -46.91, -47.20 and -47.07 dBc at tt, slow and fast (the ssb decks rerun), and I_B R at slow would fall to about 0.44 V by estimate from its present 0.454 V. Dropped, because a step large enough for 2 mV would take the modulation index at slow well past 0.36.
+   #. On the schematic only, PMOS sources of 816/1.5 um (2.25 times the area at the same W/L), with the bias diode and the cascode-bias source also at l = 1.5 um so that the ratio holds. The estimate fell 7.2 % to 2.08 mV. On the schematic 16 seeds fit 2.18 mV against 2.38 mV, with -33.73 dBc of carrier at worst against -32.14 dBc (``signoff sim signoff/awaiq.toml ssb --corner tt --schematic --samples 16``). Counter-IM3 on the schematic was -49.01, -49.33 and -48.93 dBc against -49.07, -49.31 and -49.10 dBc, and gmloop 62.0, 64.1 and 61.6 degrees. Not kept, because the drawn core is not redone now, and 2.08 mV still misses.
+   #. On the schematic only, the sources of attempt 2 with sinks and mirrors of 1000/0.5 um. The estimate fell 15 % to 1.91 mV. Counter-IM3 on the schematic was -46.81, -47.25 and -47.04 dBc, about 2.1 dB worse. The extracted core reads about 1.2 dB more counter-IM3 than its schematic at tt and fast, so this would land near -45.6 dBc at tt and miss the counter-IM3 budget. Not kept.
+
+   The sink and mirror pairs set the floor. With ideal PMOS sources the estimate would still read about 1.94 mV, and more sink and mirror area puts more gate capacitance on the clamping loop, which costs counter-IM3 at fast faster than it removes offset. The best figure is the present circuit's, 2.24 mV in the estimate and 2.14 and 2.41 mV in the two 100-seed fits. Larger PMOS sources in the drawn core (attempt 2) are the cheapest step toward 2 mV.
 
 Whole modulator
 ---------------
