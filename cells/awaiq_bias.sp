@@ -41,12 +41,13 @@ xcgate gatecap vss sky130_fd_pr__cap_mim_m3_1 w=50 l=50
 xrgate gate gatecap vss sky130_fd_pr__res_high_po w=1.41 l=2
 
 * transconductor sinks
-* 45 uA from xmn and 5 uA from the beta multiplier, 50 uA each at tt
+* 44.25 uA from xmn and 5 uA from the beta multiplier, 49.25 uA each at tt
+* 1.5 % under the first 50 uA, which brings the whole circuit within 9.7 mA at tt
 * the beta share rises at 85 C, where the clamping loop has the least gain at the tone
-* a larger share would take i_b r under 0.45 V at slow
-xgmi ibp_gmi gate vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
+* a larger share lowers i_b r at slow
+xgmi ibp_gmi gate vss vss sky130_fd_pr__nfet_01v8 w=35.4 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
 xgmbetai ibp_gmi nbias vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=2 ad=0.5 as=0.5 pd=4.3 ps=4.3
-xgmq ibp_gmq gate vss vss sky130_fd_pr__nfet_01v8 w=36 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
+xgmq ibp_gmq gate vss vss sky130_fd_pr__nfet_01v8 w=35.4 l=2 nf=5 ad=6.3 as=6.3 pd=45 ps=45
 xgmbetaq ibp_gmq nbias vss vss sky130_fd_pr__nfet_01v8 w=1.67 l=2 ad=0.5 as=0.5 pd=4.3 ps=4.3
 
 * common-mode reference
