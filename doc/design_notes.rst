@@ -113,7 +113,7 @@ Divider current
 
    The LO edges are 3 to 5 ps slower, because the falling follower output now slews on 87 uA instead of 145 uA, and the follower current falls to 5 uA at tt on that edge (26 uA before). Lower pull-downs of 3.0 kOhm and 2.6 kOhm, and 8 um followers, were tried on the divider bench with the 9-unit sink. Each changed the LO edge by less than 2 ps, and the lower pull-downs cut the LO swing at fast by 12 mV and 23 mV, so none was taken. Image suppression above 80 dB is still settling in the 40 ns window, and the change lowers it by about 5 dB in later windows too. The ssb deck at tt, run in ngspice to 160 ns, gives 99.6 dB and 102.8 dB in the windows from 80 ns and 120 ns before the change, and 94.6 dB and 97.9 dB after it.
 
-   The change is kept, because every row holds at every corner. Function, counter-IM3, gain, ripple spur and the mismatch rows move by at most 0.5 dB, the image and carrier figures that move further stay above 83 dB and below -65 dBc, the LO delay stays within 0.011 ps/mV against the plan's 0.08 ps/mV, and the least divider margin at slow rises from 128 mV to 145 mV. The whole circuit stays 0.06 mA over the plan's 9.7 mA, outside the divider.
+   The change is kept, because every row holds at every corner. Function, counter-IM3, gain, ripple spur and the mismatch rows move by at most 0.5 dB, the image and carrier figures that move further stay above 83 dB and below -65 dBc, the LO delay stays within 0.011 ps/mV against the plan's 0.08 ps/mV, and the least divider margin at slow rises from 128 mV to 145 mV. The whole circuit stayed 0.06 mA over the plan's 9.7 mA, outside the divider (see "Supply current budget" under Whole modulator).
 
 Branch
 ------
@@ -290,6 +290,13 @@ PMOS headroom read from ngspice
 Noise bench with a static clock
    With the clock static (ckp high) and nothing else held, the operating point of the whole modulator put all four LO lines at 1.215 V and every latch node at 1.504 V, so no switch was held. The clock input and the LO buffers are both AC-coupled, so a static clock reaches neither the latch clock pairs nor the buffer pairs, and a divider with a balanced clock rests at its symmetric point. Holding the clock pair gates at the clock's crest (13 uA through each 6 kOhm bias resistor) with a ``.nodeset`` on the latch nodes still gave the symmetric point. ``benches/noise.sp`` now holds the LO lines with DC currents of half each buffer's tail, which gives the levels of a fully switched buffer (1.443 V and 0.987 V at tt), and leaves the divider at its symmetric point, where it makes 0.0011 % of the output noise power (``make noise``, ``doc/noise.md``). ngspice on a copy of the ssb run at tt gives LO crests of 1.479 V and 0.924 V over the window, so the held switches are driven a little less hard than the running ones at their crests.
 
+Supply current budget
+   After the divider's follower sinks were cut, the whole circuit drew 9.76 mA at tt against the plan's 9.7 mA. ngspice on a copy of the ssb run at tt, with a meter in the supply of each block inside the top cell, gave 0.21 mA for the bias, 3.19 mA for the divider and 3.18 mA for each branch. The bias is 0.19 mA under its 0.4 mA, and the branches are 0.13 mA each over their 3.05 mA (transconductor with its quad current, and CMFB), which is the 60 uA that each of the two level shifters gained over its first 30 uA to hold counter-IM3 at fast (see "Clamping loop with the larger sinks"). Three changes were tried, each with ``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0`` and ``signoff sim signoff/crossings/awaiq.toml ssb --corner slow_hot,fast_high_rc --samples 0`` (extracted core).
+
+   #. The divider's follower sinks cut from 15 to 9 units (see "Divider current" under Divider): 9.99 mA to 9.76 mA. Kept.
+   #. The transconductor sinks of the bias 2.5 % smaller (48.75 uA on each ibp line at tt, so I_B 2.5 % lower): 9.60 mA, with counter-IM3 at -47.37, -47.58 and -47.74 dBc at tt, slow and fast and -41.66 and -42.12 dBc at slow_hot and fast_high_rc. Dropped, because it gave up 0.7 dB at the hot crossings, which already miss their budget, for 0.1 mA more than was needed.
+   #. The same sinks 1.5 % smaller (49.25 uA on each ibp line, I_B 1.5 % lower): 9.66 mA, with counter-IM3 at -47.62, -47.83 and -47.99 dBc and -41.98 and -42.45 dBc at the two crossings. Kept, so the budget is met.
+
 Thin margins
 ------------
 
@@ -300,7 +307,7 @@ Carrier feedthrough with mismatch
    The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds is -32.99 dBc (``signoff run signoff/awaiq.toml``), and 100 seeds fit an offset sigma of 2.14 mV per channel, just over the plan's 2 mV, with -29.98 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).
 
 Counter-IM3 at fast and at the hot crossings
-   On the extracted core, counter-IM3 is -45.99 dBc at fast (``signoff run signoff/awaiq.toml``), 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc (``signoff sim signoff/awaiq.toml ssb --corner fast --schematic``). The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.85 and -41.78 dBc, 1.8 dB inside the -40 dBc limit (``make crossings``, ``doc/crossings.md``). No change has been tried for it yet.
+   On the extracted core, counter-IM3 was -45.99 dBc at fast, 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc. The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. Part of I_B and of the CMFB and shifter unit now comes from the beta multiplier (see "Counter-IM3 budget at fast" under Branch), and with the lower transconductor bias of "Supply current budget" counter-IM3 reads -47.62, -47.83 and -47.99 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.98 and -42.45 dBc, 2 dB inside the -40 dBc limit and short of the budget (``make crossings``, ``doc/crossings.md``).
 
 Drawn core
 ----------
