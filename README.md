@@ -25,28 +25,33 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 <!-- results: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 | 49.29 | 45.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 0.9784 | -0.0001743 | 1.274 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 93.85 | 96.72 | 87.47 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 36.66 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 100.1 | 101.6 | 103.2 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -66.95 | -68.18 | -66.27 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -32.99 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -47.83 | -49.29 | -45.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.84 | -48.06 | -54.69 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `supply_current`, mean vdd current over the window of a transient | at most 12 mA | 9.985 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB |  |  |  | not built |  |
-| `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 62.7 | 59.9 | 67.69 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 61.8 | 62.44 | 62.63 | schematic | `signoff run signoff/awaiq.toml` |
-| `bias_loop_stability`, phase margin of the bias reference loop that forces a source-gate voltage across R | at least 45 deg | 79.84 | 78.78 | 79 | schematic | `signoff run signoff/awaiq.toml` |
-| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3411 | 0.5853 | 0.2066 | schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_stretch` | at least 35 dB | 93.85 | 96.72 | 87.47 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_mismatch_stretch` | at least 35 dB | 36.66 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV |  |  |  | not built |  |
-| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 48.03 | 49.19 | 48.29 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 90.7 | 88.85 | 89.07 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.74 | 62.65 | 63.68 | extracted core | `signoff run signoff/awaiq_branch.toml` |
+| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.62 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.62 | 47.83 | 47.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 1.063 | 0.1192 | 1.264 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 89.51 | 89.84 | 86.23 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 35.91 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 99.58 | 99.62 | 102.4 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -66.22 | -67.39 | -65.52 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -30.73 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -47.62 | -47.83 | -47.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.6 | -47.74 | -54.74 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `supply_current`, mean vdd current over the window of a transient | at most 12 mA | 9.664 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB | 0.007895 | 0.008811 | 0.07355 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 62.37 | 61.44 | 64.8 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 61.78 | 63.24 | 61.47 | schematic | `signoff run signoff/awaiq.toml` |
+| `bias_loop_stability`, phase margin of the bias reference loop that forces a source-gate voltage across R | at least 45 deg | 79.84 | 78.72 | 79.06 | schematic | `signoff run signoff/awaiq.toml` |
+| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3428 | 0.5879 | 0.2079 | schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_stretch` | at least 35 dB | 89.51 | 89.84 | 86.23 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch_stretch` | at least 35 dB | 35.91 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV | 800 | 800 | 800 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 47.82 | 47.7 | 50.08 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 85.82 | 83.11 | 85.58 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_clock_duty`, wanted over image, clock duty at 49 % and 51 % | at least 28 dB | 40.73 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_conversion_gain`, baseband to wanted sideband from the model, 200 mV differential peak | at least -3 dB | 1.071 | 0.1281 | 1.19 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_image_suppression`, wanted over image from the model | at least 28 dB | 99.31 | 97.27 | 120.4 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_ripple_spur`, largest spur from the model with 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -53.91 | -51.9 | -56.28 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_simulators_agree`, largest difference between the Verilator and Icarus runs of the model testbench | at most 0.001 dB | 5.684e-14 | 1.279e-13 | 3.837e-13 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.73 | 63.47 | 62.47 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
 In the last `signoff run`, `signoff/awaiq.toml` ends SIGNOFF OPEN, because the model's row `model_gain_agreement` is not built yet, and `signoff/awaiq_branch.toml` ends SIGNOFF PASS. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The open items, printed from `signoff/pending` at the end of every test run, are the model's parts and the plan budgets still missed.
