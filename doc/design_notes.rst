@@ -301,10 +301,10 @@ Thin margins
 ------------
 
 Ripple spur at slow
-   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``). With the divider's followers and the extracted core it is -48.1 dBc at slow, -51.8 dBc at tt and -54.7 dBc at fast (``signoff run signoff/awaiq.toml``).
+   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``). With the divider's followers and the extracted core it was -48.1 dBc at slow, -51.8 dBc at tt and -54.7 dBc at fast, and after the divider and bias currents were lowered it is -47.74, -51.60 and -54.74 dBc (``signoff run signoff/awaiq.toml``).
 
 Carrier feedthrough with mismatch
-   The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds is -32.99 dBc (``signoff run signoff/awaiq.toml``), and 100 seeds fit an offset sigma of 2.14 mV per channel, just over the plan's 2 mV, with -29.98 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).
+   The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds was -32.99 dBc, and 100 seeds fitted an offset sigma of 2.14 mV per channel. The bias devices added for counter-IM3 moved the draws (see "Counter-IM3 budget at fast"), and the worst of the 16 seeds is now -30.73 dBc (sample 9, ``signoff run signoff/awaiq.toml``). 100 seeds fit 2.38 mV, just over the plan's 2 mV, with -29.24 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).
 
 Counter-IM3 at fast and at the hot crossings
    On the extracted core, counter-IM3 was -45.99 dBc at fast, 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc. The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. Part of I_B and of the CMFB and shifter unit now comes from the beta multiplier (see "Counter-IM3 budget at fast" under Branch), and with the lower transconductor bias of "Supply current budget" counter-IM3 reads -47.62, -47.83 and -47.99 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.98 and -42.45 dBc, 2 dB inside the -40 dBc limit and short of the budget (``make crossings``, ``doc/crossings.md``).
@@ -449,7 +449,7 @@ Degeneration width
    The kit's high-po generator draws fixed widths, so halves of 5.7 um were drawn 5.73 um wide and extracted as res_high_po_5p73, whose bodies LVS does not compare. At tt one half read 323.1 Ohm with that model against 324.8 Ohm for the schematic's res_high_po at 5.7 um (an operating point in ngspice with the model header that ``signoff sim`` writes). The schematic now gives the halves 5.73 um as well.
 
 Carrier feedthrough with mismatch on the extracted core
-   ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 4`` gives -32.99 dBc of carrier at worst (sample 4) and 36.66 dB of image suppression (sample 12) on the extracted core. The schematic gives -30.24 dBc (sample 10) and 37.50 dB (sample 13). The extracted netlist lists its devices in another order than the schematic and its resistors use another model, so a seed draws other offsets in the two and the samples cannot be compared one by one. The layout's own asymmetry gives -67.0 dBc of carrier and 93.9 dB of image at tt without mismatch, which moves a sample at -33 dBc by at most 0.2 dB. In the first drawing it gave -53.6 dBc.
+   ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 -j 4`` gave -32.99 dBc of carrier at worst (sample 4) and 36.66 dB of image suppression (sample 12) on the extracted core before the bias change of "Counter-IM3 budget at fast" moved the draws. The schematic gives -30.24 dBc (sample 10) and 37.50 dB (sample 13). The extracted netlist lists its devices in another order than the schematic and its resistors use another model, so a seed draws other offsets in the two and the samples cannot be compared one by one. The layout's own asymmetry gives -67.0 dBc of carrier and 93.9 dB of image at tt without mismatch, which moves a sample at -33 dBc by at most 0.2 dB. In the first drawing it gave -53.6 dBc.
 
 Model
 -----

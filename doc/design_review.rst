@@ -26,7 +26,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - With the LO high level at vdd the ON switch is in triode at every output trough, and its common-source node loads the output.
      - medium
      - LO buffer high level about 0.3 V below vdd.
-     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window, and ``switch_vgd_margin_v``, the margin to an lvt threshold probe less 50 mV (at least 0.099 V, at fast, in the ``signoff run`` whose figures the README gives); ``doc/headroom_slow.md``
+     - ``benches/ssb.sp`` prints ``switch_vgd_i_v`` and ``switch_vgd_q_v``, the largest gate-to-drain voltage of an ON switch in the window, and ``switch_vgd_margin_v``, the margin to an lvt threshold probe less 50 mV (at least 0.116 V, at fast, in the ``signoff run`` whose figures the README gives); ``doc/headroom_slow.md``
    * - 4
      - The two halves of the transconductor loop share R, so the common mode has more loop gain than the differential mode, and a differential break overstates the margin.
      - medium
@@ -90,7 +90,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
    * - C1
      - The 16 carrier values of the mismatch run fit an input offset sigma of about 4.8 mV per channel against the plan's 2 mV. The sink and mirror pairs, at about 16 /V of gm/I, give 4.1 mV of it.
      - high
-     - Standard-Vt sinks and mirrors of 405 um2 each, larger PMOS sources and input devices. The 100-seed run fits an offset sigma of 2.14 mV per channel, just over the plan's 2 mV.
+     - Standard-Vt sinks and mirrors of 405 um2 each, larger PMOS sources and input devices. The 100-seed run fits an offset sigma of 2.38 mV per channel, over the plan's 2 mV, with three attempts recorded in ``doc/design_notes.rst`` (Input offset budget).
      - Row ``carrier_feedthrough_mismatch`` (16 seeds, at most -30 dBc sought for 4 dB of margin); ``make mismatch`` writes ``doc/mismatch.md`` from 100 seeds
    * - C2
      - At slow the mirror cascode, whose gate was the input, is in triode at the nominal input, so the mirror current follows the quad's common-source node, which follows vdd through the LO levels. This gives the ripple spur at slow.
@@ -116,7 +116,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - The image figures of 100 dB and more came from exact symmetry and an exact 50 % clock duty. 1 % of duty error is about 1.8 degrees of I/Q phase error, near 36 dB of image.
      - medium
      - State the clock duty that the image rows need, from a duty sweep at tt.
-     - Row ``image_suppression_clock_duty`` (ssb at tt with ``ckduty`` = 0.49 and 0.51); ``doc/clock_duty.md`` (``make duty``, ssb at tt from 48 % to 52 % of clock duty), which states the duty range that holds 28 dB and 35 dB of image
+     - Row ``image_suppression_clock_duty`` (ssb at tt with ``ckduty`` = 0.49 and 0.51); ``doc/clock_duty.md`` (``make duty``, ssb at tt from 48 % to 52 % of clock duty), which states the duty range that holds 28 dB and 35 dB of image; the curve and the clock source's duty requirement in ``doc/datasheet.rst`` (``make datasheet``)
    * - C7
      - The divider had no source followers, which the specification asks for.
      - medium

@@ -54,13 +54,34 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 | `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.73 | 63.47 | 62.47 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-In the last `signoff run`, `signoff/awaiq.toml` ends SIGNOFF OPEN, because the model's row `model_gain_agreement` is not built yet, and `signoff/awaiq_branch.toml` ends SIGNOFF PASS. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The open items, printed from `signoff/pending` at the end of every test run, are the model's parts and the plan budgets still missed.
+In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are three plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings and the input offset sigma. `doc/design_notes.rst` gives the attempts and the analysis of each.
+
+The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same runs, with its curves (spectrum, compression, image against I/Q error and against clock duty, ripple spur) and an output noise estimate.
 
 ![Output spectrum at tt, slow and fast](doc/ssb_spectrum.png)
 
 The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
 
 Four longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
+
+## Model
+
+`model/awaiq_model.sv` is a real-number SystemVerilog model of the output's complex envelope, out = 2 GM ZC (1 + AM dvdd) exp(j PM dvdd) [u(I) + j (1 + GAIN_ERROR) exp(-j PHASE_ERROR) u(Q)], where u(x) = x + C3 x^3 acts on each input plus its offset. The command bench `model` (`benches/model_bench.py`) takes every parameter from block benches run at the corner, through the corner's netlist with the extracted core, and runs one whole-circuit transistor ssb beside them. The same testbench (`model/awaiq_model_tb.sv`) then runs in Verilator and in Icarus Verilog, driven by `model/simulate.py`, which fails on any unparsed or missing line and prints the largest difference between the two simulators.
+
+| Parameter | Block bench | tt | slow | fast |
+|---|---|---|---|---|
+| GM (mS) | transconductors with the LO held, AC at 25 MHz | 1.308 | 1.193 | 1.456 |
+| ZC (Ohm) | current injected into the I quad, wanted sideband at 1025 MHz | 431.3 | 423.9 | 394.1 |
+| C3 (1/V^2) | transconductor's gain against amplitude at 25 MHz, plus the conversion's third-order term | 0.076 | 0.121 | -0.018 |
+| PHASE_ERROR_DEG | divider bench, Q lag less 90 degrees | -0.0012 | -0.0016 | 0.0001 |
+| AM (%/V) | sidebands of 10 mV, 62.5 MHz supply ripple at the output | 14.0 | 9.1 | 21.3 |
+| PM (mrad/V) | as AM | 284 | 389 | 114 |
+
+GAIN_ERROR and the offsets come out at zero within rounding without mismatch. The model's gain agrees with the transistor ssb to 0.008, 0.009 and 0.074 dB at tt, slow and fast, and Verilator and Icarus agree to 4e-13 dB. The model holds the gain, image and ripple figures. Its cubic is fitted up to 400 mV and does not compress by 1 dB within the 800 mV sweep, so `input_p1db` reads at least 800 mV. The transconductor's third harmonic at the tone is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 (-62 dBc at tt) reads well below the transistor figure and the row `counter_im3` stays on the transistors. The LO's own edge delay gives only 27 mrad/V of PM at tt, so PM is taken at the output. The planted fault `tests/faults/q_gm_bias_finger.patch` draws the Q transconductor's bias sink as one finger, and the model's image suppression falls to 14.7 to 16.6 dB over the corners through the gain error that it reads. All figures here are from `signoff run signoff/awaiq.toml`.
+
+## Logic
+
+awaiq has no digital logic. The divider is source-coupled analog logic and is judged by the transistor benches, so no logic bench, reset test or OpenROAD flow applies.
 
 ## Commands
 
@@ -78,7 +99,7 @@ Four longer runs are make targets, and each writes its table in `doc/` with the 
 | `make results` | the results table above, from the last `signoff run` of both configurations |
 | `make datasheet` | `doc/datasheet.rst` and its plots from the last `signoff run` of both configurations, `doc/clock_duty.md` and `doc/noise.md`, stopping at the first missing input |
 
-`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `make plots` and `make datasheet` also need matplotlib. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. While `signoff/pending` lists open items it ends SIGNOFF OPEN.
+`make test` needs `signoff`, the project's sign-off tool, with ngspice 45, Magic, netgen, KLayout, Verilator, Icarus Verilog, g++, Python 3 with NumPy and pytest, and SKY130 under `$PDK_ROOT`. `make plots` and `make datasheet` also need matplotlib. `signoff run` prints a verdict on its last line, and only SIGNOFF PASS is signed off. A failing row or check that `signoff/pending` lists makes it end SIGNOFF OPEN, and the project's own items there (keys with no colon) are printed but judge nothing.
 
 ## Ports
 
@@ -102,10 +123,11 @@ Four longer runs are make targets, and each writes its table in `doc/` with the 
 | startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 3.8 s and 0.30 s |
 | biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
 | coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
+| model | command bench: divider, both transconductors with the LO held, the I quad's conversion with supply ripple and one whole-circuit ssb (extracted core), then the model testbench in Verilator and Icarus Verilog | 45.0 s of ngspice, and about 20 s for the Verilator build and both runs |
 | divider, gm | block benches of the LO divider and the transconductor, run by hand | |
 | noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 0.46 s |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 1 minute 28 seconds of wall time on 8 cores, layout included. biasloop and coregm are command benches: `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm and noise benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, or `noise`). The noise time is from `make noise`.
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm and noise benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, or `noise`). The noise time is from `make noise`.
 
 ## Files
 
@@ -116,5 +138,6 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 | `benches/` | ngspice decks and the loop-opening script of the command benches |
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
 | `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
-| `tests/` | tests of the measurement code and the finger merge, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
+| `model/` | the real-number model of the complex envelope, its testbench and the runner that builds it in Verilator and Icarus Verilog |
+| `tests/` | tests of the measurement code, the finger merge, the model and the datasheet generator, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
