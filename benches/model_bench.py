@@ -28,6 +28,7 @@ from meas.cputime import seconds
 from meas.record import RecordError, read, tones
 from meas.sideband import ssb
 from model.simulate import ModelError, simulate
+from openloop import logical_lines
 
 LO = 1.0e9
 TONE = 25.0e6
@@ -49,16 +50,6 @@ class BenchError(Exception):
 
 def without_includes(text):
     return "\n".join(line for line in text.splitlines() if not line.lower().startswith(".include")) + "\n"
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def with_ports(text, subckt, renamed, ports):

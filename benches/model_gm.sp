@@ -45,10 +45,8 @@ set wr_vecnames
 op
 let offseti = (i(vmeterpi) - i(vmeterni))/2
 let offsetq = (i(vmeterpq) - i(vmeternq))/2
-let supply = -i(vsup)
 echo "figure gm_offset_i_a = $&offseti"
 echo "figure gm_offset_q_a = $&offsetq"
-echo "figure gm_supply_a = $&supply"
 
 * small-signal transconductance at the baseband tone
 ac lin 1 25meg 25meg
