@@ -5,7 +5,7 @@ biasloop: bias reference loop, broken at the gate line
 vdd vdd 0 {vdd}
 
 * gate is the driving side (mirror drains and compensation), gate_open the sink gates
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm gate gate_open awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 gate gate_open awaiq_bias
 
 * bias diodes of the blocks
 xdivdiode ibn_div ibn_div 0 0 sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2

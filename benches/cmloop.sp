@@ -4,7 +4,7 @@ cmloop: output common-mode loop of both quads, broken at the centre tap
 .include ../cells/awaiq_bias.sp
 
 vdd vdd 0 {vdd}
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 awaiq_bias
 * divider bias line, held at its usual level
 vdivider ibn_div 0 0.8
 

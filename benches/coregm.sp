@@ -7,7 +7,7 @@ coregm: clamping loop of the extracted core, both sides broken between the level
 .include awaiq_load.sp
 
 vdd vdd 0 {vdd}
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 awaiq_bias
 * unused outputs of the bias, held at their usual levels
 vdivider ibn_div 0 0.8
 rcmq ibn_cmq 0 80k

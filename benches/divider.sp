@@ -1,7 +1,7 @@
 divider block bench
 .include ../cells/awaiq_divider.sp
 
-.param ckswing=0.2
+.param ckswing=0.2 band=0 lsb=0
 .param ckhigh={0.9+ckswing/2}
 .param cklow={0.9-ckswing/2}
 
@@ -20,7 +20,13 @@ vckn cknsource 0 pwl(0 0.9 25p {cklow} 225p {cklow} 275p {ckhigh} 475p {ckhigh} 
 rckp ckpsource ckp 50
 rckn cknsource ckn 50
 
-xdut vdddiv 0 ckp ckn ibn loip loin loqp loqn awaiq_divider
+* mode lines as the pin receivers give them
+vbandon bandon 0 {band*vdd}
+vbandoff bandoff 0 {(1-band)*vdd}
+vlsbon lsbon 0 {lsb*vdd}
+vlsboff lsboff 0 {(1-lsb)*vdd}
+
+xdut vdddiv 0 ckp ckn ibn loip loin loqp loqn bandon bandoff lsbon lsboff awaiq_divider
 
 * lo load, one switching quad on each of i and q
 * each lo line drives two switch gates plus 15 fF of route

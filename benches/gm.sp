@@ -5,7 +5,7 @@ gm: transconductor with its mirror outputs held at the quad's common-source leve
 * separate supplies, so the transconductor's own current is read
 vdd vdd 0 {vdd}
 vddgm vddgm 0 {vdd}
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 awaiq_bias
 vdivider ibn_div 0 0.8
 rcmq ibn_cmq 0 80k
 vgmq ibp_gmq 0 0.6

@@ -6,7 +6,7 @@ gmloop: transconductor clamping loop, both sides broken at the sink gates
 .include ../cells/awaiq_bias.sp
 
 vdd vdd 0 {vdd}
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 awaiq_bias
 * unused outputs of the bias, held at their usual levels
 vdivider ibn_div 0 0.8
 rcmq ibn_cmq 0 80k

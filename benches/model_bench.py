@@ -27,6 +27,7 @@ sys.path.insert(0, str(ROOT))
 from meas.cputime import seconds
 from meas.record import RecordError, read, tones
 from meas.sideband import ssb
+from meas.ssb import COLUMNS as SSB_COLUMNS
 from model.simulate import ModelError, simulate
 from openloop import logical_lines
 
@@ -217,7 +218,7 @@ def main():
         compose(folder, ROOT / "benches/ssb.sp", "ssb", ["awaiq_divider.sp", "awaiq.sp"])
         log, found = run(folder, "ssb")
         cpu += seconds(log)
-        transistor = ssb(read(folder / "ssb.txt", ["out", "bbi", "idd"]), *SSB_WINDOW)
+        transistor = ssb(read(folder / "ssb.txt", SSB_COLUMNS), *SSB_WINDOW)
     except (BenchError, RecordError, ValueError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1

@@ -24,7 +24,8 @@ rbbin bbcm bbin 100
 rbbqp bbcm bbqp 100
 rbbqn bbcm bbqn 100
 
-xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn srcpi srcni awaiq_probe
+* band 0, upper sideband, enabled
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn vdd 0 vdd srcpi srcni awaiq_probe
 
 * 25 MHz cosine current drawn from the I quad's srcp and returned into its srcn
 iinject srcpi srcni sin(0 {inject} 25meg 0 0 90)

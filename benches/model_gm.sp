@@ -7,7 +7,7 @@ model bench: transconductors of both channels with the lo held
 .include levels.spice
 
 vsup vdd 0 {vdd}
-xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
+xbias vdd 0 ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm vdd 0 awaiq_bias
 vdivider ibn_div 0 0.8
 
 * lo held, so each quad passes its transconductor's current straight through

@@ -36,7 +36,8 @@ rbbin bbinsource bbin 100
 rbbqp bbqpsource bbqp 100
 rbbqn bbqnsource bbqn 100
 
-xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn awaiq
+* band 0, upper sideband, enabled
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn vdd 0 vdd awaiq
 
 * klu gives wrong .noise results
 .options sparse

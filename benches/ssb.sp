@@ -1,5 +1,7 @@
 awaiq single-sideband bench
 .include stimulus.sp
+.csparam band={band}
+.csparam lsb={lsb}
 
 vsup vdd 0 {vdd}
 
@@ -20,7 +22,9 @@ tran 2p 80n 0 10p
 let out = v(rfp) - v(rfn)
 let bbi = v(bbip) - v(bbin)
 let idd = -i(vsup)
-wrdata ssb.txt out bbi idd
+let band_pin = 0*out + band
+let lsb_pin = 0*out + lsb
+wrdata ssb.txt out bbi idd band_pin lsb_pin
 
 * on switch, gate over the lowest output
 let outlow = (v(rfp) + v(rfn) - abs(v(rfp) - v(rfn))) / 2

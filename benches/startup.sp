@@ -9,7 +9,8 @@ vramp ramp 0 dc {ramp}
 rsup vsrc vdd 1
 vpin vdd vbias 0
 
-xbias vbias 0 div cmi cmq gmi gmq vcm awaiq_bias
+* enabled, the enable line following the ramp as the pin receiver's output does
+xbias vbias 0 div cmi cmq gmi gmq vcm vbias 0 awaiq_bias
 
 * divider and cmfb diodes
 vmdiv div divl 0

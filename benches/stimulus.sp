@@ -2,6 +2,7 @@
 .include ../cells/awaiq.sp
 
 .param ckswing=0.2 ckcm=0.9 ckduty=0.5 bbamp=0.2 bbcm=1.0
+.param band=0 lsb=0 enable=1
 .param ckhigh={ckcm+ckswing/2} cklow={ckcm-ckswing/2}
 
 * ckduty moves the falling edge of ckp only
@@ -24,4 +25,12 @@ rbbin bbinsource bbin 100
 rbbqp bbqpsource bbqp 100
 rbbqn bbqnsource bbqn 100
 
-xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn awaiq
+* mode pins, static levels from the microcontroller's registers through 1 kOhm
+vband bandsource 0 {band*vdd}
+vlsb lsbsource 0 {lsb*vdd}
+venable enablesource 0 {enable*vdd}
+rband bandsource band 1k
+rlsb lsbsource lsb 1k
+renable enablesource enable 1k
+
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn band lsb enable awaiq

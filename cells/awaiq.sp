@@ -1,13 +1,15 @@
 * awaiq: single-sideband quadrature modulator
+.include awaiq_mode.sp
 .include awaiq_bias.sp
 .include awaiq_divider.sp
 .include awaiq_branch.sp
 .include awaiq_load.sp
 
-.subckt awaiq vdd vss ckp ckn bbip bbin bbqp bbqn rfp rfn
+.subckt awaiq vdd vss ckp ckn bbip bbin bbqp bbqn rfp rfn band lsb enable
 
-xbias vdd vss ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm awaiq_bias
-xdivider vdd vss ckp ckn ibn_div loip loin loqp loqn awaiq_divider
+xmode vdd vss band lsb enable bandon bandoff lsbon lsboff enon enoff awaiq_mode
+xbias vdd vss ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm enon enoff awaiq_bias
+xdivider vdd vss ckp ckn ibn_div loip loin loqp loqn bandon bandoff lsbon lsboff awaiq_divider
 
 * i branch
 xbranchi vdd vss bbip bbin loip loin rfp rfn ctap vcm ibp_gmi ibn_cmi awaiq_branch

@@ -1,5 +1,5 @@
 * awaiq_bias: beta multiplier, 1/R reference, bias lines
-.subckt awaiq_bias vdd vss ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm
+.subckt awaiq_bias vdd vss ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm enon enoff
 
 * beta multiplier
 * 13 uA at tt, k = 4

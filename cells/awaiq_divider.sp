@@ -3,7 +3,7 @@
 .include awaiq_latch.sp
 .include awaiq_lobuf.sp
 
-.subckt awaiq_divider vdd vss ckp ckn ibn loip loin loqp loqn
+.subckt awaiq_divider vdd vss ckp ckn ibn loip loin loqp loqn bandon bandoff lsbon lsboff
 
 * reference diode, 2 mirror units at 40 uA
 xdiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2

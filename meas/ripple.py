@@ -4,14 +4,11 @@ import sys
 
 from .command import run
 from .record import read
-from .sideband import ripple
-
-CLEAN = (40e-9, 120e-9)
-RIPPLED = (140e-9, 220e-9)
+from .sideband import RIPPLE_COLUMNS, ripple
 
 
 def main(argv):
-    return run(argv, "ripple", lambda path: ripple(read(path, ["out"]), CLEAN, RIPPLED))
+    return run(argv, "ripple", lambda path: ripple(read(path, RIPPLE_COLUMNS)))
 
 
 if __name__ == "__main__":

@@ -4,14 +4,15 @@ import sys
 
 from .command import run
 from .record import read
-from .sideband import ssb
+from .sideband import MODE_COLUMNS, ssb
 
 SETTLE = 40e-9
 WINDOW = 40e-9
+COLUMNS = ["out", "bbi", "idd", *MODE_COLUMNS]
 
 
 def main(argv):
-    return run(argv, "ssb", lambda path: ssb(read(path, ["out", "bbi", "idd"]), SETTLE, SETTLE + WINDOW))
+    return run(argv, "ssb", lambda path: ssb(read(path, COLUMNS), SETTLE, SETTLE + WINDOW))
 
 
 if __name__ == "__main__":

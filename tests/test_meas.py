@@ -4,14 +4,19 @@ from pathlib import Path
 import pytest
 
 from meas.record import RecordError, read
-from meas.sideband import ripple, ssb, worst
+from meas.sideband import RIPPLE_COLUMNS, ripple, ssb, worst
+from meas.ssb import COLUMNS
 
 CASES = Path(__file__).parent / "cases"
 WINDOW = (40e-9, 80e-9)
 
 
 def ssb_of(name):
-    return ssb(read(CASES / name, ["out", "bbi", "idd"]), *WINDOW)
+    return ssb(read(CASES / name, COLUMNS), *WINDOW)
+
+
+def ripple_of(name):
+    return ripple(read(CASES / name, RIPPLE_COLUMNS))
 
 
 def test_known_image_ratio():
@@ -58,16 +63,81 @@ def test_missing_column_fails(tmp_path):
         read(path, ["out", "bbi"])
 
 
+def test_band1_known_image_ratio():
+    figures = ssb_of("ssb_band1_known.txt")
+    assert figures["image_rejection_db"] == pytest.approx(30.0, abs=0.05)
+    assert figures["carrier_dbc"] == pytest.approx(-35.0, abs=0.05)
+    assert figures["cim3_dbc"] == pytest.approx(-50.0, abs=0.2)
+    assert figures["gain_db"] == pytest.approx(20 * math.log10(0.22 / 0.2), abs=0.02)
+
+
+def test_band1_swapped_iq_flips_image_sign():
+    figures = ssb_of("ssb_band1_swapped.txt")
+    assert figures["image_rejection_db"] == pytest.approx(-30.0, abs=0.05)
+    assert figures["wanted_margin_db"] < 0
+
+
+def test_band0_record_read_as_band1_fails_its_figures():
+    record = read(CASES / "ssb_known.txt", COLUMNS)
+    record["band_pin"][:] = 1
+    figures = ssb(record, *WINDOW)
+    assert figures["wanted_margin_db"] < 0
+
+
+def test_lower_sideband_known_image_ratio():
+    figures = ssb_of("ssb_lsb_known.txt")
+    assert figures["image_rejection_db"] == pytest.approx(30.0, abs=0.05)
+    assert figures["cim3_dbc"] == pytest.approx(-50.0, abs=0.2)
+    assert figures["wanted_margin_db"] == pytest.approx(30.0, abs=0.05)
+
+
+def test_mode_pin_must_be_a_level(tmp_path):
+    record = read(CASES / "ssb_known.txt", COLUMNS)
+    record["band_pin"][:] = 0.5
+    with pytest.raises(RecordError):
+        ssb(record, *WINDOW)
+
+
 def test_ripple_spur_known():
-    figures = ripple(read(CASES / "ripple_known.txt", ["out"]), (40e-9, 120e-9), (140e-9, 220e-9))
+    figures = ripple_of("ripple_known.txt")
     assert figures["spur_dbc"] == pytest.approx(-45.0, abs=0.1)
     assert figures["spur_mhz"] in (962.5, 1087.5)
     assert figures["wanted_phase_shift_deg"] < 1
 
 
+def test_ripple_spur_known_at_250_mhz():
+    figures = ripple_of("ripple_250mhz_known.txt")
+    assert figures["spur_dbc"] == pytest.approx(-43.0, abs=0.1)
+    assert figures["spur_mhz"] in (775.0, 1275.0)
+
+
+def test_ripple_spur_known_at_band1():
+    figures = ripple_of("ripple_band1_known.txt")
+    assert figures["spur_dbc"] == pytest.approx(-47.0, abs=0.1)
+    assert figures["spur_mhz"] in (400.0, 650.0)
+
+
 def test_ripple_inverted_second_window_fails():
     with pytest.raises(RecordError):
-        ripple(read(CASES / "ripple_inverted.txt", ["out"]), (40e-9, 120e-9), (140e-9, 220e-9))
+        ripple_of("ripple_inverted.txt")
+
+
+def test_ripple_window_longer_than_the_record_fails():
+    with pytest.raises(RecordError, match="needs a coherent window of 200 ns"):
+        ripple_of("ripple_10mhz_short.txt")
+
+
+def test_ripple_without_a_common_period_fails():
+    with pytest.raises(RecordError, match="no window is coherent"):
+        ripple_of("ripple_incoherent.txt")
+
+
+@pytest.mark.parametrize("frequency, window", [(10e6, 200e-9), (31.25e6, 160e-9), (62.5e6, 80e-9), (125e6, 80e-9), (250e6, 80e-9)])
+def test_ripple_window_lengths(frequency, window):
+    from meas.sideband import SHORTEST, common_period
+
+    period = common_period(frequency)
+    assert period * math.ceil(SHORTEST / period - 1e-9) == pytest.approx(window)
 
 
 def test_ssb_command_prints_every_figure(capsys):
@@ -76,6 +146,16 @@ def test_ssb_command_prints_every_figure(capsys):
     assert command.main(["ssb", str(CASES / "ssb_known.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert set(printed) == {"gain_db", "image_rejection_db", "carrier_dbc", "cim3_dbc", "wanted_margin_db", "idd_ma"}
+
+
+def test_ssb_command_fails_without_the_mode_pins(tmp_path):
+    from meas import ssb as command
+
+    lines = (CASES / "ssb_known.txt").read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if not name.endswith("_pin")]
+    path = tmp_path / "no_mode.txt"
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert command.main(["ssb", str(path)]) != 0
 
 
 def test_ssb_command_fails_on_a_short_record(capsys):

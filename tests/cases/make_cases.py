@@ -20,6 +20,15 @@ def times(stop, seed, start=36e-9, low=18e-12, high=30e-12):
     return time[time <= stop + high]
 
 
+def with_mode(columns, band=0, lsb=0, **extra):
+    """The record's columns with the constant mode pins and any other constant columns that the bench writes."""
+    ones = np.ones_like(columns["time"])
+    columns = dict(columns)
+    for name, value in {**extra, "band_pin": band, "lsb_pin": lsb}.items():
+        columns[name] = value * ones
+    return columns
+
+
 def write(name, columns):
     names = list(columns)
     table = np.column_stack([columns[key] for key in names])
@@ -29,33 +38,38 @@ def write(name, columns):
             stream.write(f"{row[0]:.10e} " + " ".join(f"{value:.6e}" for value in row[1:]) + "\n")
 
 
-def ssb_output(t, wanted=0.22, image_db=-30.0, carrier_db=-35.0, cim3_db=-50.0, swapped=False):
-    upper, lower = (LO - TONE, LO + TONE) if swapped else (LO + TONE, LO - TONE)
+def ssb_output(t, wanted=0.22, image_db=-30.0, carrier_db=-35.0, cim3_db=-50.0, swapped=False, lo=LO):
+    """Upper sideband output, or lower where swapped, with an image, carrier, CIM3 and a harmonic."""
+    side = -1 if swapped else 1
     image = wanted * 10 ** (image_db / 20)
-    return (wanted * np.cos(2 * math.pi * upper * t + 0.3)
-            + image * np.cos(2 * math.pi * lower * t - 1.1)
-            + wanted * 10 ** (carrier_db / 20) * np.cos(2 * math.pi * LO * t + 0.7)
-            + wanted * 10 ** (cim3_db / 20) * np.cos(2 * math.pi * (LO - 3 * TONE) * t + 2.0)
-            + 0.05 * np.cos(2 * math.pi * 3 * (LO + TONE) * t))
+    return (wanted * np.cos(2 * math.pi * (lo + side * TONE) * t + 0.3)
+            + image * np.cos(2 * math.pi * (lo - side * TONE) * t - 1.1)
+            + wanted * 10 ** (carrier_db / 20) * np.cos(2 * math.pi * lo * t + 0.7)
+            + wanted * 10 ** (cim3_db / 20) * np.cos(2 * math.pi * (lo - 3 * side * TONE) * t + 2.0)
+            + 0.05 * np.cos(2 * math.pi * 3 * (lo + side * TONE) * t))
 
 
-def ssb_case(stop, seed, swapped=False):
+def ssb_case(stop, seed, swapped=False, band=0, lsb=0):
+    """An ssb record of the mode; swapped gives the other sideband than the mode expects."""
     t = times(stop, seed)
-    return {"time": t, "out": ssb_output(t, swapped=swapped), "bbi": 0.2 * np.cos(2 * math.pi * TONE * t),
-            "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t)}
+    lower = bool(lsb) != swapped
+    out = ssb_output(t, swapped=lower, lo=LO / 2 ** band)
+    return with_mode({"time": t, "out": out, "bbi": 0.2 * np.cos(2 * math.pi * TONE * t),
+                      "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t)}, band, lsb)
 
 
-def ripple_case(seed, spur_db=-45.0, invert_second=False):
-    """Clean until 120 ns, then AM sidebands at 62.5 MHz from the ripple."""
-    t = times(220e-9, seed)
-    clean = ssb_output(t)
+def ripple_case(seed, spur_db=-45.0, invert_second=False, frequency=RIPPLE, on=120e-9, stop=220e-9, band=0):
+    """Clean until the ripple starts, then AM sidebands at the ripple frequency."""
+    t = times(stop, seed)
+    lo = LO / 2 ** band
+    clean = ssb_output(t, lo=lo)
     wanted = 0.22
     beta = 2 * 10 ** (spur_db / 20)
-    on = t >= 120e-9
-    out = clean + on * beta * wanted * np.cos(2 * math.pi * RIPPLE * t) * np.cos(2 * math.pi * (LO + TONE) * t + 0.3)
+    rippled = t >= on
+    out = clean + rippled * beta * wanted * np.cos(2 * math.pi * frequency * t) * np.cos(2 * math.pi * (lo + TONE) * t + 0.3)
     if invert_second:
-        out = np.where(on, -out, out)
-    return {"time": t, "out": out}
+        out = np.where(rippled, -out, out)
+    return with_mode({"time": t, "out": out}, band, 0, ripple_hz=frequency, ripple_on=on)
 
 
 def main():
@@ -71,6 +85,14 @@ def main():
     write("ssb_backwards.txt", backwards)
     write("ripple_known.txt", ripple_case(6))
     write("ripple_inverted.txt", ripple_case(7, invert_second=True))
+    write("ssb_band1_known.txt", ssb_case(80e-9, 8, band=1))
+    write("ssb_band1_swapped.txt", ssb_case(80e-9, 9, swapped=True, band=1))
+    write("ssb_lsb_known.txt", ssb_case(80e-9, 10, lsb=1))
+    write("ripple_250mhz_known.txt", ripple_case(11, spur_db=-43.0, frequency=250e6))
+    write("ripple_band1_known.txt", ripple_case(12, spur_db=-47.0, frequency=125e6, band=1))
+    # 10 MHz needs a 200 ns window, but the record is laid out for 80 ns
+    write("ripple_10mhz_short.txt", ripple_case(13, frequency=10e6))
+    write("ripple_incoherent.txt", ripple_case(14, frequency=33.3e6))
 
 
 if __name__ == "__main__":
