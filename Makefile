@@ -2,11 +2,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
 PYTHON ?= python3
 JOBS ?= 4
-SHORTEST := ssb startup cmloop gmloop biasloop
+SHORTEST := ssb startup cmloop gmloop biasloop powerup
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 DUTIES := 0.48,0.485,0.49,0.495,0.5,0.505,0.51,0.515,0.52
 
-.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty noise layout clean
+.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty noise modes layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -63,6 +63,19 @@ duty:
 	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2 -j $(JOBS) --out build/duty
 	$(PYTHON) doc/clock_duty.py build/duty "signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2" $(DUTIES) > doc/clock_duty.md.new
 	mv doc/clock_duty.md.new doc/clock_duty.md
+
+# mode changes at tt on a steady supply, 2 us before the window; failing cases are recorded, not fatal
+MODECHANGE := signoff sim signoff/awaiq.toml modechange --corner tt --samples 0 --at ramp=0 --at tchange=100e-9
+BAND_UP := --at band=0 --at bandafter=1
+BAND_DOWN := --at band=1 --at bandafter=0
+SIDEBAND := --at lsb=0 --at lsbafter=1
+modes:
+	-$(MODECHANGE) $(BAND_UP) -j 1 --out build/modes/band_0_to_1 & \
+	$(MODECHANGE) $(BAND_DOWN) -j 1 --out build/modes/band_1_to_0 & \
+	$(MODECHANGE) $(SIDEBAND) -j 1 --out build/modes/upper_to_lower & wait
+	$(PYTHON) doc/mode_changes.py build/modes "band_0_to_1=$(MODECHANGE) $(BAND_UP)" "band_1_to_0=$(MODECHANGE) $(BAND_DOWN)" \
+	  "upper_to_lower=$(MODECHANGE) $(SIDEBAND)" > doc/mode_changes.md.new
+	mv doc/mode_changes.md.new doc/mode_changes.md
 
 # output noise at tt with the switches held, on the extracted core and, for device names, the schematic
 # the ssb run gives the conversion gain that scales the running estimate

@@ -3,6 +3,7 @@
 
 .param ckswing=0.2 ckcm=0.9 ckduty=0.5 bbamp=0.2 bbcm=1.0
 .param band=0 lsb=0 enable=1
+.param bandafter={band} lsbafter={lsb} enableafter={enable} ramp=0 tchange=1
 .param ckhigh={ckcm+ckswing/2} cklow={ckcm-ckswing/2}
 
 * ckduty moves the falling edge of ckp only
@@ -25,10 +26,12 @@ rbbin bbinsource bbin 100
 rbbqp bbqpsource bbqp 100
 rbbqn bbqnsource bbqn 100
 
-* mode pins, static levels from the microcontroller's registers through 1 kOhm
-vband bandsource 0 {band*vdd}
-vlsb lsbsource 0 {lsb*vdd}
-venable enablesource 0 {enable*vdd}
+* mode pins from the microcontroller's registers through 1 kOhm
+* each rises with the supply ramp, if any, and may change once at tchange with a 1 ns edge
+.param pinstart={ramp > 0 ? 0 : 1}
+vband bandsource 0 pwl(0 {pinstart*band*vdd} {ramp+1p} {band*vdd} {tchange} {band*vdd} {tchange+1n} {bandafter*vdd})
+vlsb lsbsource 0 pwl(0 {pinstart*lsb*vdd} {ramp+1p} {lsb*vdd} {tchange} {lsb*vdd} {tchange+1n} {lsbafter*vdd})
+venable enablesource 0 pwl(0 {pinstart*enable*vdd} {ramp+1p} {enable*vdd} {tchange} {enable*vdd} {tchange+1n} {enableafter*vdd})
 rband bandsource band 1k
 rlsb lsbsource lsb 1k
 renable enablesource enable 1k

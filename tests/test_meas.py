@@ -177,3 +177,22 @@ def test_cpu_time_needs_the_report():
 
     with pytest.raises(ValueError):
         seconds("No. of Data Rows : 508\n")
+
+
+def test_powerup_compares_with_its_reference():
+    from meas.powerup import powerup
+
+    figures = powerup(CASES / "powerup")
+    assert figures["gain_change_db"] == pytest.approx(-0.5, abs=0.02)
+    assert figures["image_rejection_db"] == pytest.approx(32.0, abs=0.05)
+    assert figures["reference_gain_db"] == pytest.approx(20 * math.log10(0.22 / 0.2), abs=0.02)
+
+
+def test_powerup_fails_without_its_window(tmp_path):
+    from meas.powerup import powerup
+
+    (tmp_path / "reference.txt").write_text((CASES / "powerup/reference.txt").read_text())
+    lines = (CASES / "powerup/powerup.txt").read_text().splitlines()
+    (tmp_path / "powerup.txt").write_text("\n".join(lines[: len(lines) // 2]) + "\n")
+    with pytest.raises(RecordError):
+        powerup(tmp_path)

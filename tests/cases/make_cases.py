@@ -58,6 +58,14 @@ def ssb_case(stop, seed, swapped=False, band=0, lsb=0):
                       "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t)}, band, lsb)
 
 
+def window_case(seed, opens, wanted, image_db):
+    """An ssb record of 40 ns from opens, as the power-up testbench keeps it."""
+    t = times(opens + 40e-9, seed, start=opens - 1e-9)
+    out = ssb_output(t, wanted=wanted, image_db=image_db)
+    return with_mode({"time": t, "out": out, "bbi": 0.2 * np.cos(2 * math.pi * TONE * t),
+                      "idd": 9.5e-3 + 0 * t}, opens=opens)
+
+
 def ripple_case(seed, spur_db=-45.0, invert_second=False, frequency=RIPPLE, on=120e-9, stop=220e-9, band=0):
     """Clean until the ripple starts, then AM sidebands at the ripple frequency."""
     t = times(stop, seed)
@@ -93,6 +101,10 @@ def main():
     # 10 MHz needs a 200 ns window, but the record is laid out for 80 ns
     write("ripple_10mhz_short.txt", ripple_case(13, frequency=10e6))
     write("ripple_incoherent.txt", ripple_case(14, frequency=33.3e6))
+    powerup = HERE / "powerup"
+    powerup.mkdir(exist_ok=True)
+    write("powerup/reference.txt", window_case(15, 40e-9, 0.22, -40.0))
+    write("powerup/powerup.txt", window_case(16, 2.01e-6, 0.22 * 10 ** (-0.5 / 20), -32.0))
 
 
 if __name__ == "__main__":

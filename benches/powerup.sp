@@ -1,0 +1,64 @@
+awaiq power-up and wake-up bench
+.include stimulus.sp
+
+* the supply ramps from zero in 10 ns, enable high unless the run sets enable = 0
+* any pin that changes does so 1 us after the ramp, and the window opens 2 us after the last event
+.param ramp=10n enableafter=1 tchange={ramp+1u}
+.param changes={(band != bandafter) || (lsb != lsbafter) || (enable != enableafter) ? 1 : 0}
+.param opening={(changes > 0 ? tchange : ramp) + 2u}
+.csparam ramp={ramp}
+.csparam band={band}
+.csparam lsb={lsb}
+.csparam enable={enable}
+.csparam bandafter={bandafter}
+.csparam lsbafter={lsbafter}
+.csparam enableafter={enableafter}
+.csparam opening={opening}
+
+vsup vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp+1p} {vdd})
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+save v(rfp) v(rfn) v(bbip) v(bbin) i(vsup)
+let start_ramp = ramp
+let start_band = band
+let start_lsb = lsb
+let start_enable = enable
+let window = opening
+
+* reference: the final mode on a steady supply from its operating point, as in the ssb bench
+alterparam ramp = 0
+alterparam band = $&bandafter
+alterparam lsb = $&lsbafter
+alterparam enable = $&enableafter
+reset
+tran 2p 80n 0 10p
+let out = v(rfp) - v(rfn)
+let bbi = v(bbip) - v(bbin)
+let idd = -i(vsup)
+let band_pin = 0*out + band
+let lsb_pin = 0*out + lsb
+let opens = 0*out + 40n
+wrdata reference.txt out bbi idd band_pin lsb_pin opens
+
+* the supply ramp or the pin change, kept from just before the window
+alterparam ramp = $&start_ramp
+alterparam band = $&start_band
+alterparam lsb = $&start_lsb
+alterparam enable = $&start_enable
+reset
+let tstop = window + 40n
+let tkeep = window - 1n
+tran 2p $&tstop $&tkeep 10p
+let out = v(rfp) - v(rfn)
+let bbi = v(bbip) - v(bbin)
+let idd = -i(vsup)
+let band_pin = 0*out + bandafter
+let lsb_pin = 0*out + lsbafter
+let opens = 0*out + window
+wrdata powerup.txt out bbi idd band_pin lsb_pin opens
+rusage all
+.endc
+.end
