@@ -1,13 +1,14 @@
-"""Figures of the power-up bench: python3 -m meas.powerup [FOLDER], FOLDER defaulting to $SIGNOFF_DIR.
+"""Figures of the power-up bench: python3 -m meas.powerup [RECORD], RECORD defaulting to $SIGNOFF_DIR/powerup.txt.
 
-The folder holds reference.txt, the final mode on a steady supply, and powerup.txt, the window
+The record's folder holds reference.txt, the final mode on a steady supply, and powerup.txt, the window
 that opens 2 us after the supply ramp or the pin change. Each record names its window's start.
 """
 
 import os
 import sys
 
-from .record import RecordError, read
+from .command import run
+from .record import read
 from .sideband import constant, ssb
 from .ssb import COLUMNS, WINDOW
 
@@ -32,15 +33,7 @@ def powerup(folder):
 
 
 def main(argv):
-    folder = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", ".")
-    try:
-        found = powerup(folder)
-    except RecordError as error:
-        print(f"error: powerup record: {error}", file=sys.stderr)
-        return 1
-    for name, value in found.items():
-        print(f"{name} = {value:.6g}")
-    return 0
+    return run(argv, "powerup", lambda path: powerup(os.path.dirname(path) or "."))
 
 
 if __name__ == "__main__":
