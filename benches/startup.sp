@@ -1,16 +1,23 @@
 bias start-up from a ramped supply
 .include ../cells/awaiq_bias.sp
 
-.param ramp=10n
+.param ramp=10n wake=0
 
 * supply, ramped from zero through 1 ohm
 vsup vsrc 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 vramp ramp 0 dc {ramp}
+vwake wake 0 dc {wake}
 rsup vsrc vdd 1
 vpin vdd vbias 0
 
-* enabled, the enable line following the ramp as the pin receiver's output does
-xbias vbias 0 div cmi cmq gmi gmq vcm vbias 0 awaiq_bias
+* enable lines as the pin receiver drives them, each following the ramp while high
+* With wake = 0 the pin is high from the start. Otherwise it rises in 1 ns at wake, and the dc
+* value keeps the live operating point enabled.
+.param enablefrom={wake > 0 ? 0 : 1} wakeat={wake > 0 ? wake : 1n}
+venable enable 0 dc 1 pwl(0 {enablefrom} {wakeat} {enablefrom} {wakeat+1n} 1)
+benon enon 0 v=v(vbias)*v(enable)
+benoff enoff 0 v=v(vbias)*(1-v(enable))
+xbias vbias 0 div cmi cmq gmi gmq vcm enon enoff awaiq_bias
 
 * divider and cmfb diodes
 vmdiv div divl 0
@@ -53,6 +60,11 @@ set num_threads=1
 op
 let vfinal = v(vsrc)
 let tstop = v(ramp) + 10u
+if v(wake) gt v(ramp)
+  let tstop = v(wake) + 10u
+end
+let wake = v(wake)
+set wake = $&wake
 let tmax = v(ramp)/20
 if tmax gt 50n
   let tmax = 50n
@@ -87,12 +99,19 @@ set live_gmq = $&live_gmq
 set live_drop = $&live_drop
 
 * ramp from the dead state
-save vdd vcm vmdiv#branch vmcmi#branch vmcmq#branch vmgmi#branch vmgmq#branch vpin#branch
+save vdd vcm enable vmdiv#branch vmcmi#branch vmcmq#branch vmgmi#branch vmgmq#branch vpin#branch
 tran 1n $&tstop 0 $&tmax uic
 let tend = time[length(time)-1]
 let tavg = tend - 1u
 let v90 = 0.9*$vfinal
 meas tran t90 when v(vdd)=$&v90 rise=1
+
+* with a late enable, time runs from the pin's mid level
+let tstart = t90
+if $wake gt 0
+  meas tran twake when v(enable)=0.5 rise=1
+  let tstart = twake
+end
 meas tran ipin avg i(vpin) from=$&tavg to=$&tend
 let idd_bias_ma = (ipin - $live_div - $live_cmi - $live_cmq)*1e3
 echo "idd_bias_ma = $&idd_bias_ma"
@@ -106,15 +125,19 @@ let out = out | (abs(i(vmgmi)/$live_gmi - 1) gt band)
 let out = out | (abs(i(vmgmq)/$live_gmq - 1) gt band)
 let out = out | (abs((v(vdd) - v(vcm))/$live_drop - 1) gt band)
 let tout = vecmax(time*out)
-let settle = tout - t90
+let settle = tout - tstart
 if settle lt 0
   let settle = 0
 end
 if $live_ok = 0
-  let settle = tend - t90
+  let settle = tend - tstart
 end
 let settle_us = settle*1e6
 echo "settle_us = $&settle_us"
+if $wake gt 0
+  let wake_us = settle_us
+  echo "wake_us = $&wake_us"
+end
 rusage all
 .endc
 .end

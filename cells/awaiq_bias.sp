@@ -13,7 +13,8 @@ xm4 nbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 nf=2 ad=2.9 as=2.9 pd=2
 
 * start-up
 * sub-uA pull-up, outvoted by xkicksense once nbias is live
-xkickpull kick vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* its gate on enoff cuts the pull-up current in power-down
+xkickpull kick enoff vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xkicksense kick nbias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.6 as=0.6 pd=4.6 ps=4.6
 * pulls pbias down from the dead state, off when running
 xkick pbias kick vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.3 as=0.3 pd=2.6 ps=2.6
@@ -79,4 +80,21 @@ xcmi ibn_cmi pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=9 ps
 xcmbetai ibn_cmi pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.38 l=1 ad=1.3 as=1.3 pd=9.7 ps=9.7
 xcmq ibn_cmq pgate vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.2 as=1.2 pd=9 ps=9
 xcmbetaq ibn_cmq pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4.38 l=1 ad=1.3 as=1.3 pd=9.7 ps=9.7
+
+* power-down
+* Each switch holds a node at the rail that turns its devices off, and none sits in a current path.
+* narrow and 0.5 um long, so the off switches move no bias current while running
+xoffnbias nbias enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffpbias pbias enon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffkick kick enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffgate gate enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffpgate pgate enon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* outputs to their off rails
+* vcm rises to vdd through its resistors once xmv is off, which leaves the cmfb pair on a dead tail
+xoffdiv ibn_div enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffcmi ibn_cmi enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffcmq ibn_cmq enoff vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffgmi ibp_gmi enon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xoffgmq ibp_gmq enon vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends awaiq_bias

@@ -21,6 +21,36 @@ Reference loop ringing
 Comparisons in ngspice control blocks
    ngspice reads ``>`` inside ``let`` as an output redirect and stops with "ambiguous output redirect". The benches use ``gt`` and ``lt``.
 
+Power-down
+   With ``enable`` low, ``enoff`` drives small NMOS switches that hold ``nbias``, the reference loop's gate line, the kick node and the NMOS-gate outputs (``ibn_div``, ``ibn_cmi``, ``ibn_cmq``) at vss, and ``enon`` drives PMOS switches that hold ``pbias``, ``pgate`` and the PMOS-gate outputs (``ibp_gmi``, ``ibp_gmq``) at vdd. Every tail and source in the divider, the transconductors, the level shifters and the CMFB is then off. ``vcm`` rises to vdd through its resistors, which leaves the CMFB reference pair on a dead tail. No switch is in series with a running current, and every bias current at the live operating point of the start-up bench moves by less than 0.001 %. When ``enable`` rises, the switches let go and the kick fires as it does at power-up.
+
+   The figures come from ``signoff sim signoff/awaiq.toml powerdown --corner tt,slow,fast`` (extracted core, the other blocks schematic) and ``signoff sim signoff/awaiq.toml startup --corner tt,slow,fast --at ramp=10n,100u --at wake=120u`` (bias bench). The wake-up time runs from the mid level of the enable edge to every bias output within 2 % of its live value, with either ramp.
+
+   ========================================  ===========  ===========  ===========
+   Figure                                    tt           slow         fast
+   ========================================  ===========  ===========  ===========
+   Supply current, power-down (``idd_ua``)   0.0156 uA    0.00025 uA   2.17 uA
+   Bias wake-up (``wake_us``)                0.39 us      0.65 us      0.24 us
+   ========================================  ===========  ===========  ===========
+
+Start-up pull-up in power-down
+   The start-up's pull-up (w = 0.42 um, l = 20 um) had its gate on vss, so in power-down its sub-uA current ran through the switch that holds the kick node. In a copy of the powerdown run at tt with that gate put back on vss, the whole circuit drew 0.56 uA against 0.0156 uA. The gate now sits on ``enoff``, which keeps the pull-up as it was while enabled.
+
+Sink gates floating in power-down
+   The sink and mirror gates of each transconductor (``gatep``, ``gaten``) are held in power-down only by the level-shift sinks, whose gate line ``ibn`` is at vss. The lvt level-shift followers leak more than those standard-Vt sinks, so the gates float up to 0.25 V at tt, 0.36 V at fast and 0.10 V at slow. At that level the CMFB's replica devices conduct from vdd through the load-gate diode, 6.4 nA per branch at tt and 0.97 uA at fast, which is most of the power-down current (device currents at the operating point of a copy of the powerdown run). The sinks, mirrors and cascodes stay off, because the PMOS sources and the cascode bias are off. The drawn core is not changed for this, since the plan's 2 uA at tt is met a hundred times over. A copy of the fast run with ``ibn_cmi`` and ``ibn_cmq`` forced to 0.2 V pulls the gates down to 0.22 V and draws 0.33 uA, so a power-down level slightly above vss on that line would cut the fast figure, at the cost of a reference for that level.
+
+Power-down current settling
+   Once the bias lines are at their rails, only leakage moves the sink gates, the input-device drains and the cascode bias, so the current takes long to settle. Copies of the powerdown run with the clock and baseband held, ``enable`` falling at 100 ns and a 0.3 s transient show the current below 10 nA at tt within 1 ms, then rising with the sink gates to 12.8 nA at 0.3 s. At fast it settles at 2.15 uA after about 30 ms. At slow it falls toward its settled value from above and stays under 1 nA after 10 ms. ``benches/powerdown.sp`` therefore starts from the operating point solved with ``enable`` low, which is the settled state, and runs its window with the clock and baseband on.
+
+Supply current of long transients
+   The 20 ms settling run first read a steady -0.50 uA of supply current, which was trapezoidal ringing on the large capacitors with 10 us steps, alternating in sign from step to step. ``option method=gear`` removes it.
+
+Whole-circuit wake-up
+   Copies of the ssb runs with ``enable`` rising at 20 ns and a 2.1 us transient (extracted core, the other blocks schematic) put the wanted sideband of a 40 ns window within 1 dB of its final level about 1.0 us after the edge at fast and 1.5 us at tt and slow, with the image above 49 dB from then on. The bias takes 0.3 to 0.6 us of that. The divider's latch bias then charges through its 95 kOhm and 1.8 pF filter, and the latches stay at their symmetric point, with no LO, until between 0.6 and 0.8 us at fast and between 1.2 and 1.5 us at slow. ngspice leaves that point only on numerical noise, so the onset in these runs is not a dependable figure, and a wake-up bench needs a small asymmetry to start the latches.
+
+Model check in copied decks
+   A copy of the slow powerdown run, run in ngspice outside ``signoff sim``, stopped with "Pclm = -0.00102272 is not positive" on the 0.42/20 um start-up pull-up. ``signoff sim`` runs with its own ``.spiceinit``, which sets ``ng_nomodcheck`` and ``ngbehavior=hsa``, so copied decks need that file (``build/RUN/spice/.spiceinit``) beside them. Without it the tt operating point also differs slightly (sink gates at 0.246 V against 0.254 V).
+
 Divider
 -------
 

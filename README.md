@@ -120,14 +120,15 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 | ripple | whole modulator with the extracted core, one 220 ns transient with a clean and a rippled window | 22.7 s |
 | cmloop | both branches (extracted core), load and bias, loop broken at the centre tap | 0.23 s |
 | gmloop | one branch (schematic) with load, loop broken at the sink gates in both modes at three inputs | 0.44 s |
-| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us | 3.8 s and 0.30 s |
+| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us, and with `wake` set, enable rising that long after the ramp starts | 3.8 s and 0.30 s |
+| powerdown | whole modulator with the extracted core and enable low, 80 ns from an operating point solved in power-down, clock and baseband running | 10.6 s |
 | biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
 | coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
 | model | command bench: divider, both transconductors with the LO held, the I quad's conversion with supply ripple and one whole-circuit ssb (extracted core), then the model testbench in Verilator and Icarus Verilog | 45.0 s of ngspice, and about 20 s for the Verilator build and both runs |
 | divider, gm | block benches of the LO divider and the transconductor, run by hand | |
 | noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 0.46 s |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm and noise benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, or `noise`). The noise time is from `make noise`.
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm, noise and powerdown benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, `noise` or `powerdown`). The powerdown time is from `signoff sim`. The noise time is from `make noise`.
 
 ## Files
 
