@@ -40,7 +40,7 @@ Sink gates floating in power-down
    The sink and mirror gates of each transconductor (``gatep``, ``gaten``) are held in power-down only by the level-shift sinks, whose gate line ``ibn`` is at vss. The lvt level-shift followers leak more than those standard-Vt sinks, so the gates float up to 0.25 V at tt, 0.36 V at fast and 0.10 V at slow. At that level the CMFB's replica devices conduct from vdd through the load-gate diode, 6.4 nA per branch at tt and 0.97 uA at fast, which is most of the power-down current (device currents at the operating point of a copy of the powerdown run). The sinks, mirrors and cascodes stay off, because the PMOS sources and the cascode bias are off. The drawn core is not changed for this, since the plan's 2 uA at tt is met a hundred times over. A copy of the fast run with ``ibn_cmi`` and ``ibn_cmq`` forced to 0.2 V pulls the gates down to 0.22 V and draws 0.33 uA, so a power-down level slightly above vss on that line would cut the fast figure, at the cost of a reference for that level.
 
 Power-down current settling
-   Once the bias lines are at their rails, only leakage moves the sink gates, the input-device drains and the cascode bias, so the current takes long to settle. Copies of the powerdown run with the clock and baseband held, ``enable`` falling at 100 ns and a 0.3 s transient show the current below 10 nA at tt within 1 ms, then rising with the sink gates to 12.8 nA at 0.3 s. At fast it settles at 2.15 uA after about 30 ms. At slow it falls toward its settled value from above and stays under 1 nA after 10 ms. ``benches/powerdown.sp`` therefore starts from the operating point solved with ``enable`` low, which is the settled state, and runs its window with the clock and baseband on.
+   Once the bias lines are at their rails, only leakage moves the sink gates, the input-device drains and the cascode bias, so the current takes long to settle. Copies of the powerdown run with the clock and baseband held, ``enable`` falling at 100 ns and a 0.3 s transient show the current below 10 nA at tt within 1 ms, then rising with the sink gates to 12.8 nA at 0.3 s, still short of the 15.6 nA that the bench reads from the settled state. At fast it settles at 2.15 uA after about 30 ms. At slow it falls toward its settled value from above and stays under 1 nA after 10 ms. ``benches/powerdown.sp`` therefore starts from the operating point solved with ``enable`` low, which is the settled state, and runs its window with the clock and baseband on.
 
 Supply current of long transients
    The 20 ms settling run first read a steady -0.50 uA of supply current, which was trapezoidal ringing on the large capacitors with 10 us steps, alternating in sign from step to step. ``option method=gear`` removes it.
