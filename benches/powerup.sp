@@ -7,9 +7,10 @@ awaiq power-up and wake-up bench
 .param changes={(band != bandafter) || (lsb != lsbafter) || (enable != enableafter) ? 1 : 0}
 .param opening={(changes > 0 ? tchange : ramp) + 2u}
 .csparam ramp={ramp}
-.csparam band={band}
-.csparam lsb={lsb}
-.csparam enable={enable}
+* the pin nets take the names band, lsb and enable, so the control block reads the parameters under others
+.csparam bandlevel={band}
+.csparam lsblevel={lsb}
+.csparam enablelevel={enable}
 .csparam bandafter={bandafter}
 .csparam lsbafter={lsbafter}
 .csparam enableafter={enableafter}
@@ -23,9 +24,9 @@ set wr_singlescale
 set wr_vecnames
 save v(rfp) v(rfn) v(bbip) v(bbin) i(vsup)
 let start_ramp = ramp
-let start_band = band
-let start_lsb = lsb
-let start_enable = enable
+let start_band = bandlevel
+let start_lsb = lsblevel
+let start_enable = enablelevel
 let window = opening
 
 * reference: the final mode on a steady supply from its operating point, as in the ssb bench
@@ -38,8 +39,8 @@ tran 2p 80n 0 10p
 let out = v(rfp) - v(rfn)
 let bbi = v(bbip) - v(bbin)
 let idd = -i(vsup)
-let band_pin = 0*out + band
-let lsb_pin = 0*out + lsb
+let band_pin = 0*out + bandlevel
+let lsb_pin = 0*out + lsblevel
 let opens = 0*out + 40n
 wrdata reference.txt out bbi idd band_pin lsb_pin opens
 

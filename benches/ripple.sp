@@ -6,8 +6,8 @@ awaiq supply ripple bench
 .param ripon={40n+ripwindow}
 .csparam ripfreq={ripfreq}
 .csparam ripon={ripon}
-.csparam band={band}
-.csparam lsb={lsb}
+.csparam bandlevel={band}
+.csparam lsblevel={lsb}
 
 * 20 mV peak-to-peak square at ripfreq, 100 ps edges, centred on vdd, on from ripon
 * a half-swing step at ripon, then a full-swing square that falls half a period later
@@ -44,8 +44,8 @@ tran 2p $&tstop 0 10p
 let out = v(rfp) - v(rfn)
 let ripple_hz = 0*out + ripfreq
 let ripple_on = 0*out + ripon
-let band_pin = 0*out + band
-let lsb_pin = 0*out + lsb
+let band_pin = 0*out + bandlevel
+let lsb_pin = 0*out + lsblevel
 wrdata ripple.txt out ripple_hz ripple_on band_pin lsb_pin
 meas tran idd_clean_ma avg i(vsup) from=40n to=$&ripon
 let idd_ma = -1000 * idd_clean_ma

@@ -1,7 +1,8 @@
 awaiq single-sideband bench
 .include stimulus.sp
-.csparam band={band}
-.csparam lsb={lsb}
+* the pin nets take the names band and lsb, so the control block reads the parameters under others
+.csparam bandlevel={band}
+.csparam lsblevel={lsb}
 
 vsup vdd 0 {vdd}
 
@@ -22,8 +23,8 @@ tran 2p 80n 0 10p
 let out = v(rfp) - v(rfn)
 let bbi = v(bbip) - v(bbin)
 let idd = -i(vsup)
-let band_pin = 0*out + band
-let lsb_pin = 0*out + lsb
+let band_pin = 0*out + bandlevel
+let lsb_pin = 0*out + lsblevel
 wrdata ssb.txt out bbi idd band_pin lsb_pin
 
 * on switch, gate over the lowest output
