@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3, and a review of the first transistor circuit, with its runs, gave C1 to C7. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
+The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3, and a review of the first transistor circuit, with its runs, gave C1 to C7. A review of the drawn core and the model, with runs, gave M1 to M8, and a reading of the plan for the modes, the model's new terms and the drawn IP gave B1 to B5. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
 
 .. list-table::
    :header-rows: 1
@@ -122,3 +122,69 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - medium
      - Followers on each latch's load nodes, outside the latch loop, coupled into the LO buffer pairs, with the latch bias filtered against supply ripple.
      - Rows ``function`` and ``ripple_spur`` at slow with the followers; ``doc/headroom_slow.md`` (divider devices)
+
+   * - M1
+     - The model's cubic is fitted up to 400 mV and expands, so ``input_p1db`` reads at least 800 mV, while the whole circuit compresses by 1 dB near 0.71 V at tt.
+     - medium
+     - Compression fitted over the whole sweep up to 1 V, compared with whole-circuit ssb at 600 and 700 mV at each corner.
+     - not covered yet
+   * - M2
+     - The model's ripple terms come from an ideal current injected into the quad and are reduced to magnitudes, so its spur reads up to 4.2 dB below the ripple bench.
+     - medium
+     - Ripple terms from a branch driven by the tone under ripple, the two ripple sidebands kept as complex gains.
+     - not covered yet
+   * - M3
+     - The transconductor's third harmonic is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 reads 14 dB low.
+     - medium
+     - A third-order term with memory, fitted to the harmonic's magnitude and phase.
+     - not covered yet
+   * - M4
+     - The model runs on identical I and Q netlists without mismatch, so its image and carrier say nothing of a real part.
+     - medium
+     - Per-branch gain, phase and carrier for each mismatch sample, beside the transistor ssb of the same sample.
+     - not covered yet
+   * - M5
+     - The ripple spur rises 5 to 6 dB per octave of ripple frequency and reaches -39.97 dBc at slow with 250 MHz, while a CPU's clock need not be 62.5 MHz.
+     - medium
+     - Ripple frequency as a bench parameter with coherent windows. The path from vdd found block by block and cut.
+     - ``benches/ripple.sp`` (``ripfreq``) and ``meas/sideband.py`` (``ripple_windows``), with ``tests/test_meas.py`` (a 250 MHz record with a known spur, a 10 MHz record laid out for 80 ns and a 33.3 MHz record, both of which must fail); row ``ripple_spur_clock`` (125 and 250 MHz at every corner); RIPPLE_PATH_COVER
+   * - M6
+     - No bench starts the whole circuit from a dead supply, so nothing shows that the divider, both CM loops and both clamping loops come up together.
+     - medium
+     - A power-up bench that ramps vdd from zero with the whole circuit, and the same bench waking from power-down.
+     - ``benches/powerup.sp`` with ``meas/powerup.py``; rows ``powerup``, ``powerup_image``, ``wakeup`` and ``wakeup_image`` at every corner; both at the crossings (``make crossings``, ``doc/crossings.md``)
+   * - M7
+     - Counter-IM3 crosses -40 dBc near 290 mV of baseband, 3.2 dB above the operating point, and the datasheet gives only the 200 mV figure.
+     - low
+     - Counter-IM3 stated against amplitude.
+     - not covered yet
+   * - M8
+     - The kit's corner threshold shift depends on an instance's total width, so a finger-merged switch carries 2.6 % more current at ss than its fingers, up to 0.12 dB on the whole circuit.
+     - low
+     - Kept, and stated in the README with the run that measured it.
+     - not covered yet
+   * - B1
+     - A second divide-by-two clocked from the first stage's I output loads I alone, which delays it by about 0.65 ps per fF and costs 14 to 21 degrees of I/Q phase at band 0.
+     - high
+     - The second stage is clocked through a small buffer on I, with an identical dummy on Q, both switched with the stage.
+     - DIVIDER_COVER
+   * - B2
+     - Turning off the stage that is not selected turns off the first stage at band 1, which clocks the second, and separate selections would take band 1 past 12 mA.
+     - high
+     - The first stage runs in both bands, the second at half current, and each LO buffer is a steered selection that adds no current.
+     - SELECTION_COVER
+   * - B3
+     - The 125 and 250 MHz ripple rows would start at -39.97 dBc at slow, and the selections and a drawn supply grid add coupling.
+     - medium
+     - The path found by rippling one block's supply at a time and cut before the row is added, toward the plan's -46 dBc.
+     - RIPPLE_PATH_COVER
+   * - B4
+     - Parameters from block benches cannot agree with the transistors sample by sample, because the kit draws mismatch in instance order and each netlist draws another part.
+     - high
+     - Per-sample errors from whole-circuit runs of the ssb's own netlist, one set for each seed.
+     - not covered yet
+   * - B5
+     - The model's new terms, band 1, power-up, wake-up, the mode changes and the mode rows come to about 28 minutes of CI before the extracted top and the faults.
+     - medium
+     - Mode changes and the ripple-frequency sweep as recorded make targets, each bench's CPU time in the README.
+     - ``make modes`` (``doc/mode_changes.md``) and ``make ripplesweep`` (``doc/ripple_frequency.md``); the README's bench table with each bench's CPU time at tt and the wall time of ``.ci/run``
