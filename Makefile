@@ -5,8 +5,9 @@ JOBS ?= 4
 SHORTEST := ssb startup cmloop gmloop biasloop
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 DUTIES := 0.48,0.485,0.49,0.495,0.5,0.505,0.51,0.515,0.52
+RIPPLES := 10e6,31.25e6,62.5e6,125e6,250e6
 
-.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty noise layout clean
+.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty ripplesweep noise layout clean
 
 # main job: the whole modulator at one corner
 ssb:
@@ -63,6 +64,12 @@ duty:
 	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2 -j $(JOBS) --out build/duty
 	$(PYTHON) doc/clock_duty.py build/duty "signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at ckduty=$(DUTIES) --at ckswing=0.2" $(DUTIES) > doc/clock_duty.md.new
 	mv doc/clock_duty.md.new doc/clock_duty.md
+
+# ripple bench at tt and slow over the ripple frequency; failing points are recorded, not fatal
+ripplesweep:
+	-signoff sim signoff/awaiq.toml ripple --corner tt,slow --samples 0 --at ripfreq=$(RIPPLES) -j $(JOBS) --out build/ripplesweep
+	$(PYTHON) doc/ripple_frequency.py build/ripplesweep "signoff sim signoff/awaiq.toml ripple --corner tt,slow --samples 0 --at ripfreq=$(RIPPLES)" $(RIPPLES) tt,slow > doc/ripple_frequency.md.new
+	mv doc/ripple_frequency.md.new doc/ripple_frequency.md
 
 # output noise at tt with the switches held, on the extracted core and, for device names, the schematic
 # the ssb run gives the conversion gain that scales the running estimate

@@ -1,0 +1,2 @@
+* The cells of bench ripple
+* awaiq_branch, extracted by the project

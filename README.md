@@ -62,7 +62,7 @@ The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same
 
 The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
 
-Four longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
+Five longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold), `doc/ripple_frequency.md` (the ripple bench at tt and slow with the ripple from 10 to 250 MHz) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
 
 ## Model
 
@@ -94,6 +94,7 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make duty` | the clock-duty table in `doc/clock_duty.md` |
+| `make ripplesweep` | the ripple spur at tt and slow from 10 to 250 MHz of ripple in `doc/ripple_frequency.md` |
 | `make noise` | the output noise estimate with the switches held in `doc/noise.md`, on the extracted core and the schematic, with an ssb run at tt for the conversion gain |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` of both configurations |
@@ -139,5 +140,5 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
 | `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
 | `model/` | the real-number model of the complex envelope, its testbench and the runner that builds it in Verilator and Icarus Verilog |
-| `tests/` | tests of the measurement code, the finger merge, the model and the datasheet generator, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the finger merge, the model, the datasheet generator and the ripple-frequency table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
