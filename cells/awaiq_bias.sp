@@ -58,8 +58,8 @@ xrvb vcm1 vcm2 vss sky130_fd_pr__res_high_po w=1.41 l=19.4
 xrvc vcm2 vcm3 vss sky130_fd_pr__res_high_po w=1.41 l=19.4
 xrvd vcm3 vcm4 vss sky130_fd_pr__res_high_po w=1.41 l=19.4
 xrve vcm4 vcm vss sky130_fd_pr__res_high_po w=1.41 l=19.4
-* holds vcm still above the resistor corner, near 7 MHz
-* a vcm that follows vdd there is passed on to the output common mode, 1.7 times larger at 250 MHz
+* holds vcm still above the resistor corner, near 15 MHz
+* the cm loops pass a vcm that follows vdd on to the outputs, which then ripple more than vdd near 250 MHz
 xcvcm vcm vss sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * pmos bias line

@@ -297,11 +297,200 @@ Supply current budget
    #. The transconductor sinks of the bias 2.5 % smaller (48.75 uA on each ibp line at tt, so I_B 2.5 % lower): 9.60 mA, with counter-IM3 at -47.37, -47.58 and -47.74 dBc at tt, slow and fast and -41.66 and -42.12 dBc at slow_hot and fast_high_rc. Dropped, because it gave up 0.7 dB at the hot crossings, which already miss their budget, for 0.1 mA more than was needed.
    #. The same sinks 1.5 % smaller (49.25 uA on each ibp line, I_B 1.5 % lower): 9.66 mA, with counter-IM3 at -47.62, -47.83 and -47.99 dBc and -41.98 and -42.45 dBc at the two crossings. Kept, so the budget is met.
 
+Supply ripple at other frequencies
+----------------------------------
+
+The figures of this section come from the extracted core with the other blocks schematic. The bench figures were run with ``signoff sim signoff/awaiq.toml ripple --corner C --samples 0 --at ripfreq=F``. The per-block and per-device figures come from ngspice on copies of those runs' ``run.sp`` and ``cells.spice``, with the model header that ``signoff sim`` writes, in which the named supply pins were moved to a second net held at the corner's clean vdd. In those copies the difference of the two windows at the wanted sideband plus and minus the ripple frequency is also split into its AM and PM parts. Both are given as peak modulation for the ripple's fundamental, which is 12.7 mV on vdd at 250 MHz.
+
+Spur rising with the ripple frequency
+   The ripple bench gave the spur below with the design as it stood. It rises by 5 to 6 dB per octave of ripple frequency, and at slow with 250 MHz it missed the specification's -40 dBc, which the plan also asks with 125 and 250 MHz of ripple. At slow the AM part grows from 0.21 % to 0.53 % and 1.29 % at 62.5, 125 and 250 MHz, while the PM part stays between 7.3 and 10.6 mrad.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ripple
+        - tt
+        - slow
+        - fast
+      * - 62.5 MHz
+        - -51.60 dBc
+        - -47.74 dBc
+        - -54.74 dBc
+      * - 125 MHz
+        - -46.64 dBc
+        - -43.35 dBc
+        - -50.36 dBc
+      * - 250 MHz
+        - -42.63 dBc
+        - -39.97 dBc
+        - -46.59 dBc
+
+Ripple on one block at a time
+   At slow, each block's supply pin was rippled in turn with the others on the clean supply. The branches carry most of the AM and the divider most of the PM. A branch rippled alone modulates I and Q differently, so its largest spur lies beside the image (725 MHz at 250 MHz). Both branches together add at the wanted sideband, as they do in the bench.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Supply rippled
+        - 62.5 MHz
+        - 125 MHz
+        - 250 MHz
+        - AM and PM at 250 MHz
+      * - Every block (the bench)
+        - -47.74 dBc
+        - -43.35 dBc
+        - -39.97 dBc
+        - 1.29 %, 10.6 mrad
+      * - Divider
+        - -53.00 dBc
+        - -50.01 dBc
+        - -47.77 dBc
+        - 0.18 %, 7.7 mrad
+      * - I branch
+        - -55.70 dBc
+        - -49.90 dBc
+        - -43.60 dBc
+        - 0.79 %, 1.1 mrad
+      * - Q branch
+        - -56.42 dBc
+        - -50.60 dBc
+        - -44.47 dBc
+        - 0.73 %, 1.5 mrad
+      * - Both branches
+        - -50.61 dBc
+        - -45.01 dBc
+        - -41.46 dBc
+        - 1.52 %, 2.5 mrad
+      * - Bias
+        - -67.32 dBc
+        - -65.94 dBc
+        - -62.56 dBc
+        - 0.07 %, 1.0 mrad
+      * - Load
+        - no vdd pin
+        - no vdd pin
+        - no vdd pin
+        - its resistors and capacitors return to vss
+
+Transconductor's PMOS sources
+   With both branches rippled at 250 MHz, groups of devices of the extracted core were moved to the clean supply, each with the extracted capacitance of its vdd terminal. The PMOS sources and their bias diode carry the AM. With the sources alone on the clean supply the ibp line still follows the rippled diode, which leaves part of it.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - On the clean supply
+        - Spur at 250 MHz, slow
+        - AM
+      * - Nothing
+        - -41.46 dBc
+        - 1.52 %
+      * - PMOS sources and bias diode
+        - -56.06 dBc
+        - 0.22 %
+      * - PMOS sources
+        - -45.46 dBc
+        - 0.85 %
+      * - Bias diode
+        - -41.96 dBc
+        - 1.51 %
+      * - Level-shifter drains and the sink-gate wiring to vdd
+        - -44.40 dBc
+        - 1.18 %
+      * - PMOS loads
+        - -40.70 dBc
+        - 1.57 %
+      * - CMFB diodes and trim device
+        - -41.31 dBc
+        - 1.44 %
+      * - Cascode-bias source
+        - -41.08 dBc
+        - 1.68 %
+      * - ibp held 1.2917 V below vdd by an ideal source (diagnosis only)
+        - -42.32 dBc
+        - 1.31 %
+
+   The device currents of the same run show where the modulation forms. At 250 MHz the PMOS source carries 5.0 uA of ripple, the input device 11.6 uA and the mirror output 10.5 uA, which is 1.8 % of its 0.58 mA. The difference current of the two mirror outputs already holds the sidebands. Its upper and lower sidebands lie 40.1 and 44.6 dB under its 25 MHz tone, against -41.46 and -43.32 dBc at the output, so the transconductor's output is modulated and the quad and load add little. The sources' drains sit 0.27 V below vdd at slow and move only 1.5 mV, while the ibp line follows vdd to within 0.55 mV. The supply therefore reaches the input devices' drains through the sources' drain capacitance and output conductance, and through that small source-gate ripple, as a common-mode current. The sinks and mirrors carry it on their shared gates, whose voltage is curved in the signal current, and the product lands on the wanted sideband. The drain coupling is capacitive, which is why the AM rises with the ripple frequency. The sources, their diode and the level shifters are all inside the drawn core.
+
+LO levels and the conversion phase
+   With the divider rippled alone at 250 MHz, the PM of 7.7 mrad falls to 0.67 mrad with both LO buffers on the clean supply, and to 0.83 mrad with only their shared load resistors (``xrshared``) on it. In the bench with the ripple's edges moved away from the LO edges, the LO zero crossings move by about 0.1 ps (0.6 mrad at 1 GHz) while the PM stays at 10.6 mrad, so the divider's share is not its timing. The LO levels follow vdd through the shared load, the quad's common-source nodes follow the levels (6.0 mV at 250 MHz in the bench), and the conversion phase follows them. Without the common-source hold capacitors (diagnosis only) the divider's PM is 4.5 mrad, so part of it is the current that charges them at the ripple frequency.
+
+Output common mode following vcm
+   ``xcvcm`` tied vcm to vdd above its resistor corner, so the CM reference carried the full ripple (12.0 mV at 250 MHz), and the CM loops passed it on to the outputs. The centre tap then moved 18.3 mV at 250 MHz against 12.7 mV on vdd, and 10.7 mV with only the branches rippled.
+
+Harmonics of the 62.5 MHz square
+   The 62.5 MHz figure is set by the fundamental. At slow its sidebands are -47.7 and -49.3 dBc (1087.5 and 962.5 MHz), those of the third harmonic -50.9 and -57.2 dBc (1212.5 and 837.5 MHz) and those of the fifth -53.2 and -54.7 dBc. A purely capacitive path would lift each harmonic by its order and make them equal, and the third lies 3.2 dB under the fundamental.
+
+Ripple edges against the LO
+   Every swept ripple frequency puts the square's edges at whole nanoseconds, so they meet the LO at one phase. Moving the ripple's start by 0.125, 0.25, 0.5 and 0.75 ns in copies of the deck gave -39.76, -39.97, -39.97 and -39.97 dBc at slow with 250 MHz, so the figure does not hang on that alignment.
+
+Cure outside the drawn core
+   The drawn core stays as it is, so the changes below were first tried as ideal elements in copies of the bench decks at slow. None reaches the plan's -46 dBc at 250 MHz, because the transconductor's AM of about 1.3 % remains.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ideal change
+        - 62.5 MHz
+        - 125 MHz
+        - 250 MHz
+      * - LO buffers' shared load on the clean supply
+        - -47.93 dBc
+        - -43.39 dBc
+        - -40.76 dBc
+      * - ibp held 1.2917 V below vdd
+        -
+        -
+        - -39.49 dBc
+      * - Both of these
+        - -51.88 dBc
+        - -46.51 dBc
+        - -41.96 dBc
+      * - vcm held by an ideal source
+        -
+        -
+        - -40.59 dBc
+      * - Divider bias current following vdd (``xdiv`` gate held still above 1 MHz)
+        - -39.91 dBc
+        - -40.77 dBc
+        - -41.63 dBc
+
+   A divider bias current that follows vdd modulates the LO swing against the transconductor's AM, but its share is flat in frequency while the AM rises, so it overcompensates at 62.5 MHz. A current proportional to the ripple injected into the CMFB and shifter unit (``ibn_cmi``, ``ibn_cmq``) moved the figure by 0.5 dB per 50 uS, and a linear extrapolation puts its best at -42.3 dBc with a third of the 10 uA unit rippling. Combining the measured effects of the LO levels, ibp, vcm and that injection linearly gives at best -44.3 dBc at 250 MHz. The plan's -46 dBc at slow with 250 MHz therefore needs a change inside the drawn core, at the PMOS sources and their bias diode.
+
+   Three changes were then made in the cells and run with ``signoff sim signoff/awaiq.toml ssb cmloop gmloop biasloop startup --corner tt,slow,fast --samples 0 -j 2`` and ``signoff sim signoff/awaiq.toml ripple --corner tt,slow,fast --samples 0 --at ripfreq=62.5e6,125e6,250e6 -j 2``.
+
+   #. An 8 pF MIM from each LO buffer's shared node to vss, which holds the LO levels still above about 45 MHz. The spur was -52.35, -46.76 and -43.67 dBc at tt, -47.92, -43.37 and -40.71 dBc at slow and -56.21, -49.00 and -45.52 dBc at fast, for 62.5, 125 and 250 MHz. The capacitor also holds the shared node against the buffer's own switching at 2 GHz, which changes the LO edges. Counter-IM3 rose to -47.25, -47.40 and -47.60 dBc at tt, slow and fast, the gain at fast fell to 1.16 dB, and the switch's Vgd margin at tt fell from 0.190 V to 0.177 V. A 5 % longer shared resistor restored the margin (0.187 V) but left counter-IM3 at -47.26 dBc. Dropped.
+   #. A 10 pF MIM from each ibp line to vdd, and ``xcvcm`` returned to vss. The spur was -51.32, -49.28 and -43.51 dBc at tt, -49.07, -45.79 and -40.45 dBc at slow and -52.19, -53.17 and -49.26 dBc at fast. The ibp capacitors hold the sources' gates at the signal's harmonics as well, and counter-IM3 rose by 0.1 dB at every corner (-47.53, -47.73 and -47.89 dBc). The ssb deck at tt with each change alone gave -47.53 dBc with the ibp capacitors and -47.62 dBc with vcm's capacitor moved, and the difference stays in the window from 120 ns of a 160 ns run. The clamping loop's margin fell to 61.3, 62.3 and 61.0 degrees, and start-up after the 10 ns ramp took 0.62, 0.93 and 0.43 us. Dropped, because the ibp capacitors trade counter-IM3 margin and about 10,000 um2 of MIM for 1.9 dB at slow with 125 MHz.
+   #. ``xcvcm`` returned to vss alone, so vcm holds still above its resistor corner near 15 MHz and follows vdd below it as before. The centre tap now moves 7.2 mV at slow with 250 MHz. Kept.
+
+   The kept change leaves every ssb figure and start-up after the 10 ns ramp unchanged. The CM loop keeps 62.4, 61.4 and 64.8 degrees at tt, slow and fast, the clamping loop 61.8, 63.2 and 61.5 degrees and the bias loop 79.8, 78.7 and 79.1 degrees. Start-up after the 100 us ramp at slow takes 0.49 us against 0.41 us. The spur moves as below, and its worst corner improves at every frequency. Only at fast with 62.5 MHz does it rise, by 0.9 dB. Image suppression with the 62.5 MHz ripple is 97.7, 98.2 and 97.0 dB at tt, slow and fast.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Ripple
+        - tt, before and now
+        - slow, before and now
+        - fast, before and now
+      * - 62.5 MHz
+        - -51.60, -52.15 dBc
+        - -47.74, -48.82 dBc
+        - -54.74, -53.85 dBc
+      * - 125 MHz
+        - -46.64, -48.35 dBc
+        - -43.35, -43.89 dBc
+        - -50.36, -55.03 dBc
+      * - 250 MHz
+        - -42.63, -43.92 dBc
+        - -39.97, -40.56 dBc
+        - -46.59, -49.53 dBc
+
+   ``make ripplesweep`` (``doc/ripple_frequency.md``) gives -59.81 and -53.33 dBc at 10 MHz and -55.12 and -50.80 dBc at 31.25 MHz at tt and slow. Copies of its slow decks with the former ``xcvcm`` gave -52.66 and -50.17 dBc. At 10 MHz the image suppression with ripple reads 64 to 67 dB, because the lower sideband of the ripple's fifth harmonic falls on the image. The specification's -40 dBc now holds at every corner with 125 and 250 MHz, with 0.56 dB to spare at slow with 250 MHz. The plan's -46 dBc is missed at slow with 125 and 250 MHz (-43.89 and -40.56 dBc) and at tt with 250 MHz (-43.92 dBc). The cure lies in the drawn core, at the PMOS sources and their bias diode (see "Transconductor's PMOS sources").
+
 Thin margins
 ------------
 
 Ripple spur at slow
-   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``). With the divider's followers and the extracted core it was -48.1 dBc at slow, -51.8 dBc at tt and -54.7 dBc at fast, and after the divider and bias currents were lowered it is -47.74, -51.60 and -54.74 dBc (``signoff run signoff/awaiq.toml``).
+   The spur from 20 mV of square ripple was -40.3 dBc at slow, against the plan's -46 dBc budget for all causes. This note first put it on the divider, because rippling the divider's supply alone gave -41.1 dBc. The divider's own delay sensitivity accounts for only about -66 dBc, though. The LO buffers take their levels from vdd, so the ripple reached the quad's common-source node, and the mirror cascodes, in triode with their gates on the input, passed it to the mirror current (see "Mirror cascode in triode at slow"). The four changes tried first (a 0.1 V higher LO high level, 32 um switches, both, and 600 um and 800 um cascodes) moved that node or the cascode width, but left the cascode gate on the input, so they could not cure it. With the cascodes on a fixed bias the spur is -49.3 dBc at slow, -51.6 dBc at tt and -52.6 dBc at fast (``signoff sim signoff/awaiq.toml ripple``). With the divider's followers and the extracted core it was -48.1 dBc at slow, -51.8 dBc at tt and -54.7 dBc at fast, and after the divider and bias currents were lowered it is -47.74, -51.60 and -54.74 dBc (``signoff run signoff/awaiq.toml``). With the CM reference's capacitor returned to vss it is -48.82, -52.15 and -53.85 dBc (``signoff sim signoff/awaiq.toml ripple --corner tt,slow,fast --samples 0``, see "Supply ripple at other frequencies").
 
 Carrier feedthrough with mismatch
    The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds was -32.99 dBc, and 100 seeds fitted an offset sigma of 2.14 mV per channel. The bias devices added for counter-IM3 moved the draws (see "Counter-IM3 budget at fast"), and the worst of the 16 seeds is now -30.73 dBc (sample 9, ``signoff run signoff/awaiq.toml``). 100 seeds fit 2.38 mV, just over the plan's 2 mV, with -29.24 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).

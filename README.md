@@ -54,7 +54,7 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 | `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.73 | 63.47 | 62.47 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are three plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings and the input offset sigma. `doc/design_notes.rst` gives the attempts and the analysis of each.
+In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are four plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings, the input offset sigma and the ripple spur with 125 and 250 MHz of ripple. `doc/design_notes.rst` gives the attempts and the analysis of each.
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same runs, with its curves (spectrum, compression, image against I/Q error and against clock duty, ripple spur) and an output noise estimate.
 
