@@ -54,7 +54,7 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 | `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.73 | 63.47 | 62.47 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are three plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings and the input offset sigma. `doc/design_notes.rst` gives the attempts and the analysis of each.
+In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are four plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings, the input offset sigma and the ripple spur with 125 and 250 MHz of ripple. `doc/design_notes.rst` gives the attempts and the analysis of each.
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same runs, with its curves (spectrum, compression, image against I/Q error and against clock duty, ripple spur) and an output noise estimate.
 
@@ -62,7 +62,7 @@ The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same
 
 The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
 
-Four longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
+Five longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold), `doc/ripple_frequency.md` (the ripple bench at tt and slow with the ripple from 10 to 250 MHz) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
 
 ## Model
 
@@ -94,6 +94,7 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make duty` | the clock-duty table in `doc/clock_duty.md` |
+| `make ripplesweep` | the ripple spur at tt and slow from 10 to 250 MHz of ripple in `doc/ripple_frequency.md` |
 | `make noise` | the output noise estimate with the switches held in `doc/noise.md`, on the extracted core and the schematic, with an ssb run at tt for the conversion gain |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
 | `make results` | the results table above, from the last `signoff run` of both configurations |
@@ -140,5 +141,5 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
 | `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
 | `model/` | the real-number model of the complex envelope, its testbench and the runner that builds it in Verilator and Icarus Verilog |
-| `tests/` | tests of the measurement code, the finger merge, the model and the datasheet generator, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `tests/` | tests of the measurement code, the finger merge, the model, the datasheet generator and the ripple-frequency table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
 | `doc/` | the datasheet, design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
