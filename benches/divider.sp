@@ -4,9 +4,13 @@ divider block bench
 .param ckswing=0.2 band=0 lsb=0
 .param ckhigh={0.9+ckswing/2}
 .param cklow={0.9-ckswing/2}
+.csparam band={band}
 
-* supply with a 20 mV step at 30 ns
-vsupply vdd 0 pwl(0 {vdd} 30n {vdd} 30.1n {vdd+0.02})
+* the window holds ten lo periods from 20 ns, 10 ns in band 0 and 20 ns in band 1
+.param supplystep={20n+10n*(1+band)}
+
+* supply with a 20 mV step at the end of the window
+vsupply vdd 0 pwl(0 {vdd} {supplystep} {vdd} {supplystep+0.1n} {vdd+0.02})
 vmeter vdd vdddiv 0
 
 * 40 uA reference pushed into ibn by a pmos mirror
@@ -51,9 +55,16 @@ crouteq2 loqn 0 15f
 .control
 set num_threads=1
 save v(loip) v(loin) v(loqp) v(loqn) i(vmeter) v(vdd)
-tran 2p 35n 0 2p
+* five lo periods after the step
+let stop = 20n + 15n*(1 + band)
+tran 2p $&stop 0 2p
 
-* figures over the last 10 ns before the step
+* figures over the ten lo periods before the step
+let period = 1n*(1 + band)
+let start = 20n
+let step = start + 10*period
+let before = step - 3.5*period
+let after = step + 1.5*period
 let lo_i = v(loip) - v(loin)
 let lo_q = v(loqp) - v(loqn)
 let failed = 0
@@ -61,9 +72,9 @@ let failed = 0
 * lo frequency from eight periods
 let tfirst = -1
 let tlast = -1
-meas tran tfirst when lo_i=0 rise=1 td=20n
-meas tran tlast when lo_i=0 rise=9 td=20n
-if tfirst > 20n and tlast > tfirst
+meas tran tfirst when lo_i=0 rise=1 td=$&start
+meas tran tlast when lo_i=0 rise=9 td=$&start
+if tfirst > start and tlast > tfirst
   let lo_freq_ghz = 8/(tlast - tfirst)/1e9
   print lo_freq_ghz
 else
@@ -78,21 +89,21 @@ let k = 1
 while k <= 8
   let ti = -1
   let tq = -1
-  meas tran ti when lo_i=0 rise=$&k td=20n
-  if ti > 20n
+  meas tran ti when lo_i=0 rise=$&k td=$&start
+  if ti > start
     meas tran tq when lo_q=0 rise=1 td=$&ti
   end
-  if ti > 20n and tq > ti
+  if ti > start and tq > ti
     let lagsum = lagsum + tq - ti
     let lagcount = lagcount + 1
   end
   let ti = -1
   let tq = -1
-  meas tran ti when lo_i=0 fall=$&k td=20n
-  if ti > 20n
+  meas tran ti when lo_i=0 fall=$&k td=$&start
+  if ti > start
     meas tran tq when lo_q=0 fall=1 td=$&ti
   end
-  if ti > 20n and tq > ti
+  if ti > start and tq > ti
     let lagsum = lagsum + tq - ti
     let lagcount = lagcount + 1
   end
@@ -110,9 +121,9 @@ end
 let lo_high_v = -1
 let lo_low = -1
 let supply = -1
-meas tran lo_high_v max v(loip) from=20n to=30n
-meas tran lo_low min v(loip) from=20n to=30n
-meas tran supply avg v(vdd) from=20n to=30n
+meas tran lo_high_v max v(loip) from=$&start to=$&step
+meas tran lo_low min v(loip) from=$&start to=$&step
+meas tran supply avg v(vdd) from=$&start to=$&step
 if lo_high_v > 0 and lo_low > 0 and supply > 0
   let lo_swing_v = lo_high_v - lo_low
   let lo_high_below_vdd_v = supply - lo_high_v
@@ -129,7 +140,7 @@ let edgecount = 0
 foreach line lo_i lo_q
   let magnitude = -1
   let linemagnitude = abs($line)
-  meas tran magnitude avg linemagnitude from=20n to=30n
+  meas tran magnitude avg linemagnitude from=$&start to=$&step
   let low = -0.8*magnitude
   let high = 0.8*magnitude
   let pass = 0
@@ -149,12 +160,12 @@ foreach line lo_i lo_q
     while k <= 4
       let tstart = -1
       let tend = -1
-      meas tran tstart when $line=$&first $direction=$&k td=20n
-      if tstart gt 20n
+      meas tran tstart when $line=$&first $direction=$&k td=$&start
+      if tstart gt start
         meas tran tend when $line=$&second $direction=1 td=$&tstart
       end
       let edge = tend - tstart
-      if tstart gt 20n and tend gt tstart and edge lt 0.4n
+      if tstart gt start and tend gt tstart and edge lt 0.4n
         let edgesum = edgesum + edge
         let edgefound = edgefound + 1
       end
@@ -180,7 +191,7 @@ end
 
 * supply current of the divider alone
 let idd_avg = 0
-meas tran idd_avg avg i(vmeter) from=20n to=30n
+meas tran idd_avg avg i(vmeter) from=$&start to=$&step
 if idd_avg > 0
   let idd_ma = idd_avg*1e3
   print idd_ma
@@ -191,40 +202,39 @@ end
 
 * supply sensitivity of lo edge timing
 * crossings of i and q after the step against those before, both edges, modulo the lo period
-let period = 1n
 let shiftsum = 0
 let shiftcount = 0
 let k = 1
 while k <= 3
   let tb = -1
   let ta = -1
-  meas tran tb when lo_i=0 rise=$&k td=26.5n
-  meas tran ta when lo_i=0 rise=$&k td=31.5n
-  if tb > 26.5n and ta > 31.5n
+  meas tran tb when lo_i=0 rise=$&k td=$&before
+  meas tran ta when lo_i=0 rise=$&k td=$&after
+  if tb > before and ta > after
     let shiftsum = shiftsum + ta - tb - period*floor((ta - tb)/period + 0.5)
     let shiftcount = shiftcount + 1
   end
   let tb = -1
   let ta = -1
-  meas tran tb when lo_i=0 fall=$&k td=26.5n
-  meas tran ta when lo_i=0 fall=$&k td=31.5n
-  if tb > 26.5n and ta > 31.5n
+  meas tran tb when lo_i=0 fall=$&k td=$&before
+  meas tran ta when lo_i=0 fall=$&k td=$&after
+  if tb > before and ta > after
     let shiftsum = shiftsum + ta - tb - period*floor((ta - tb)/period + 0.5)
     let shiftcount = shiftcount + 1
   end
   let tb = -1
   let ta = -1
-  meas tran tb when lo_q=0 rise=$&k td=26.5n
-  meas tran ta when lo_q=0 rise=$&k td=31.5n
-  if tb > 26.5n and ta > 31.5n
+  meas tran tb when lo_q=0 rise=$&k td=$&before
+  meas tran ta when lo_q=0 rise=$&k td=$&after
+  if tb > before and ta > after
     let shiftsum = shiftsum + ta - tb - period*floor((ta - tb)/period + 0.5)
     let shiftcount = shiftcount + 1
   end
   let tb = -1
   let ta = -1
-  meas tran tb when lo_q=0 fall=$&k td=26.5n
-  meas tran ta when lo_q=0 fall=$&k td=31.5n
-  if tb > 26.5n and ta > 31.5n
+  meas tran tb when lo_q=0 fall=$&k td=$&before
+  meas tran ta when lo_q=0 fall=$&k td=$&after
+  if tb > before and ta > after
     let shiftsum = shiftsum + ta - tb - period*floor((ta - tb)/period + 0.5)
     let shiftcount = shiftcount + 1
   end

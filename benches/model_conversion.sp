@@ -25,7 +25,7 @@ rbbqp bbcm bbqp 100
 rbbqn bbcm bbqn 100
 
 * band 0, upper sideband, enabled
-xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn vdd 0 vdd srcpi srcni awaiq_probe
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn 0 0 vdd srcpi srcni awaiq_probe
 
 * 25 MHz cosine current drawn from the I quad's srcp and returned into its srcn
 iinject srcpi srcni sin(0 {inject} 25meg 0 0 90)

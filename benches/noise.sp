@@ -37,7 +37,7 @@ rbbqp bbqpsource bbqp 100
 rbbqn bbqnsource bbqn 100
 
 * band 0, upper sideband, enabled
-xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn vdd 0 vdd awaiq
+xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn 0 0 vdd awaiq
 
 * klu gives wrong .noise results
 .options sparse
@@ -47,8 +47,8 @@ set num_threads=1
 
 * hold currents from the buffer tails
 op
-let holdi = @m.xdut.xdivider.xbufi.xtail.msky130_fd_pr__nfet_01v8[id] / 2
-let holdq = @m.xdut.xdivider.xbufq.xtail.msky130_fd_pr__nfet_01v8[id] / 2
+let holdi = @m.xdut.xdivider.xbufi.xtailfirst.msky130_fd_pr__nfet_01v8[id] / 2
+let holdq = @m.xdut.xdivider.xbufq.xtailfirst.msky130_fd_pr__nfet_01v8[id] / 2
 set holdi = "$&holdi"
 set holdq = "$&holdq"
 alter iholdloip dc = $holdi

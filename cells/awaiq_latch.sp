@@ -1,5 +1,5 @@
 * awaiq_latch: source-coupled latch with source-follower outputs
-.subckt awaiq_latch vdd vss dp dn ckt ckh nbias qp qn outp outn
+.subckt awaiq_latch vdd vss dp dn ckt ckh nbias sinkbias qp qn outp outn
 
 * loads, 0.6 V swing at 0.64 mA, high level at vdd
 * wide because the followers and the buffer coupling pass about 75 % of it
@@ -37,5 +37,9 @@ xfollown vdd qn outn vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.15 nf=2 ad=3.48 as
 * 3.6 kOhm drops 0.31 V at 87 uA, more than the 0.21 V peak of the follower swing, so the swing is not clipped
 xpullp outp common vss sky130_fd_pr__res_high_po w=0.69 l=6.6
 xpulln outn common vss sky130_fd_pr__res_high_po w=0.69 l=6.6
-xsink common nbias vss vss sky130_fd_pr__nfet_01v8 w=36 l=0.5 nf=9 ad=5.22 as=6.38 pd=38.6 ps=47.2
+xsink common nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+
+* 5 of the 9 units on sinkbias, off in band 1
+* the followers then drive only the clock buffer and the deselected lo pairs, so 4 units do
+xsinkband common sinkbias vss vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=5 ad=2.9 as=4.06 pd=21.5 ps=30
 .ends awaiq_latch

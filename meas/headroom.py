@@ -5,8 +5,9 @@ python3 -m meas.headroom RUN_FOLDER [--window START STOP] [--under NAME ...]
 RUN_FOLDER is a run folder that `signoff sim` left (run.sp and cells.spice). The deck is
 run once more in RUN_FOLDER/headroom with a save and a measure for each device added,
 and the table goes to standard output as markdown. A device counts only while it carries
-at least a tenth of its largest current, so a switch that is off is not reported as
-crushed.
+at least a tenth of its largest current and at least 1 uA, so a switch that is off, a mode
+switch on a gate line and a block that the mode turns off are not reported as crushed. A
+device whose V_DS stays under 20 mV over the window is listed as a closed switch.
 """
 
 import argparse
@@ -19,6 +20,13 @@ from pathlib import Path
 # ngspice reports vds and vdsat of a pmos as positive magnitudes, and an nmos may conduct in reverse,
 # so the margin is taken on magnitudes
 DEVICES = ("sky130_fd_pr__nfet_01v8", "sky130_fd_pr__nfet_01v8_lvt", "sky130_fd_pr__pfet_01v8")
+
+# below this current a device counts as off, so the mode switches, which never carry current,
+# and the blocks that a mode turns off are not reported
+FLOOR = 1e-6
+
+# a device whose V_DS never exceeds this is a closed switch, where V_DS - V_dsat has no meaning
+SWITCH = 0.02
 
 
 def subcircuits(text):
@@ -62,8 +70,11 @@ def deck(text, chosen, start, stop):
     for index, (path, model) in enumerate(chosen):
         measures += [
             f"let current{index} = abs(@{path}[id])",
-            f"let margin{index} = abs(@{path}[vds]) - abs(@{path}[vdsat]) + 10 * (current{index} lt 0.1 * vecmax(current{index}))",
+            f"let margin{index} = abs(@{path}[vds]) - abs(@{path}[vdsat]) + 10 * (current{index} lt 0.1 * vecmax(current{index}))"
+            f" + 10 * (current{index} lt {FLOOR})",
             f"meas tran headroom{index} min margin{index} from={start} to={stop}",
+            f"let drop{index} = abs(@{path}[vds])",
+            f"meas tran drop{index} max drop{index} from={start} to={stop}",
         ]
     text = re.sub(r"(?im)^(save\s.*)$", lambda match: match[1] + "\n" + "\n".join(lines), text, count=1)
     return re.sub(r"(?im)^(tran\s.*)$", lambda match: match[1] + "\n" + "\n".join(measures[1:]), text, count=1)
@@ -92,15 +103,19 @@ def main(argv):
                           env=os.environ | {"SPICE_USERINIT_DIR": str(work)})
     (work / "run.log").write_text(done.stdout + done.stderr)
     values = {int(index): float(value) for index, value in re.findall(r"(?m)^headroom(\d+)\s*=\s*(\S+)", done.stdout)}
-    if done.returncode or len(values) != len(chosen):
+    drops = {int(index): float(value) for index, value in re.findall(r"(?m)^drop(\d+)\s*=\s*(\S+)", done.stdout)}
+    if done.returncode or len(values) != len(chosen) or len(drops) != len(chosen):
         print(f"error: ngspice gave {len(values)} of {len(chosen)} margins; see {work / 'run.log'}", file=sys.stderr)
         return 1
     print("| Device | Model | V_DS - V_dsat (mV) | 50 mV |")
     print("|---|---|---|---|")
-    for index, (path, model) in sorted(enumerate(chosen), key=lambda pair: values[pair[0]]):
+    for index, (path, model) in sorted(enumerate(chosen), key=lambda pair: (drops[pair[0]] < SWITCH, values[pair[0]])):
         margin = values[index]
         device = path[2:].rsplit(".", 1)[0].removeprefix("xdut.")
-        word = "off in the window" if margin > 5 else "met" if margin >= 0.05 else "missed"
+        if drops[index] < SWITCH:
+            margin, word = 10, "closed switch, V_DS under 20 mV"
+        else:
+            word = "off in the window" if margin > 5 else "met" if margin >= 0.05 else "missed"
         print(f"| {device} | {model.removeprefix('sky130_fd_pr__')} | {1000 * margin:.0f} | {word} |" if margin <= 5 else
               f"| {device} | {model.removeprefix('sky130_fd_pr__')} | - | {word} |")
     return 0

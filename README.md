@@ -1,6 +1,6 @@
 # awaiq
 
-awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two of two source-coupled latches, with source-follower outputs and buffers, turns a 2 GHz clock into quadrature LO. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored, through cascodes on a fixed bias, into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
+awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two of two source-coupled latches, with source-follower outputs and buffers, turns a 2 GHz clock into quadrature LO. With the band pin high, a second divide-by-two clocked from the first gives a 500 MHz LO, and the lsb pin inverts the Q LO for the lower sideband. Each LO buffer selects its input pair by switching tails, so the selection adds no current. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored, through cascodes on a fixed bias, into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
 
 ```
  ckp,ckn ──► ckin ──► latch ⇄ latch ──► followers ──► lobuf I ──► lo_i ──┐
@@ -10,6 +10,7 @@ awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wire
                quad I + quad Q (Q crossed) ──► rfp,rfn ──► load (2 x 1 kOhm, centre tap, 200 fF each side)
                cmfb I, cmfb Q ◄── load centre tap, each driving the PMOS loads of its own quad
  bias (beta multiplier, start-up, 1/R current, vdd-referenced CM level) ──► every block
+ band 1: first stage's I ──► clock buffer ──► latch ⇄ latch (divide by two) ──► followers ──► lobuf I, Q
 ```
 
 Every block is a transistor-level SPICE subcircuit on the SKY130 kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The I branch's transconductor, quad and CMFB (awaiq_branch) form the drawn core, built by one Magic script from the kit's device generators. Its extraction, with every capacitance that Magic finds and the parallel fingers merged, stands for both the I and the Q branch in every whole-circuit bench. The divider, bias and load stay schematic, with junction areas and estimated wire loads.
@@ -133,7 +134,7 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 
 | Folder | Contents |
 |---|---|
-| `cells/` | one subcircuit a file: awaiq_bias, awaiq_ckin, awaiq_latch, awaiq_lobuf, awaiq_divider, awaiq_gm, awaiq_quad, awaiq_cmfb, awaiq_branch, awaiq_load and the top, awaiq |
+| `cells/` | one subcircuit a file: awaiq_mode, awaiq_bias, awaiq_ckin, awaiq_latch, awaiq_clockbuf, awaiq_secondlatch, awaiq_lobuf, awaiq_divider, awaiq_gm, awaiq_quad, awaiq_cmfb, awaiq_branch, awaiq_load and the top, awaiq |
 | `layout/` | the Magic script of the drawn core, the finger merge of its extraction and a wiring report |
 | `benches/` | ngspice decks and the loop-opening script of the command benches |
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
