@@ -1,13 +1,9 @@
 * awaiq_clockbuf: clock buffer of the second divide-by-two
 .subckt awaiq_clockbuf vdd vss inp inn nbias outp outn
 
-* shared load, middle of the swing 0.51 V below vdd
-* the second stage's tails and clock pairs share the room below it, about 0.1 V each at slow and fast
-xrshared vdd top vss sky130_fd_pr__res_high_po w=0.69 l=7.11
-
-* loads, 0.4 V swing at 80 uA fully steered
-xrp top outp vss sky130_fd_pr__res_high_po w=0.69 l=9.5
-xrn top outn vss sky130_fd_pr__res_high_po w=0.69 l=9.5
+* loads, 0.4 V swing at 120 uA fully steered
+xrp vdd drainp vss sky130_fd_pr__res_high_po w=0.69 l=5.96
+xrn vdd drainn vss sky130_fd_pr__res_high_po w=0.69 l=5.96
 
 * input coupling from the first stage's followers
 * the followers sit up to 0.85 V below the latch nodes at slow, too low for the pair and its tail
@@ -26,10 +22,21 @@ xrgaten level gaten vss sky130_fd_pr__res_high_po w=0.35 l=100
 
 * input pair
 * lvt and 2 um, the least gate load on the followers
-* the followers swing about 0.27 V in band 1, which steers most of the tail, so the clock reaches 0.3 V
-xinp outn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xinn outp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the followers swing about 0.27 V in band 1, which steers most of the tail
+xinp drainn gatep tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn drainp gaten tail vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 4 mirror units
-xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=17.2 ps=25.7
+* tail, 6 mirror units
+xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
+
+* output coupling to the second stage's clock pairs, which sit on the gate level through 50 kOhm
+* the pair is not fully steered, so its offset would move the clock's crossings by tens of ps
+* the coupling takes that offset out and passes on the duty that the first stage gives
+* 200 fF against about 27 fF of clock pair gates and route, bottom plate on the buffer side
+xcoupleoutp outp drainp sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+xcoupleoutn outn drainn sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+cbottomoutp drainp vss 3f
+cbottomoutn drainn vss 3f
+xrclockp level outp vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+xrclockn level outn vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 .ends awaiq_clockbuf

@@ -116,7 +116,7 @@ Divider current
    The change is kept, because every row holds at every corner. Function, counter-IM3, gain, ripple spur and the mismatch rows move by at most 0.5 dB, the image and carrier figures that move further stay above 83 dB and below -65 dBc, the LO delay stays within 0.011 ps/mV against the plan's 0.08 ps/mV, and the least divider margin at slow rises from 128 mV to 145 mV. The whole circuit stayed 0.06 mA over the plan's 9.7 mA, outside the divider (see "Supply current budget" under Whole modulator).
 
 Second divide-by-two and the mode selections
-   In band 1 the LO comes from a second divide-by-two, which the first stage clocks in both bands. Its two latches (``awaiq_secondlatch``) are the first stage's latch at a quarter of its current, 0.16 mA in 8-unit tails with 3-unit follower sinks, because they run at half the rate and the band-1 current is short of room at fast (see "Band-1 supply current at fast"). The master gives I and the slave Q, as in the first stage. The second stage is clocked by ``awaiq_clockbuf``, a CML buffer coupled through 200 fF from the master's followers. An identical buffer on the slave's followers serves as a dummy, with a 3 um by 3 um MIM on each output in place of the second stage's clock pairs, so the first stage's I and Q followers see the same load in both bands. The second stage and both clock buffers take their gate bias from the filtered latch bias through a pass switch, which ``bandon`` closes, and a pull-down, which ``bandoff`` closes, so they draw no current in band 0. In band 1, 5 of the 9 units of each first-stage follower sink are switched off the same way, because the followers then drive only the clock buffers and the deselected LO pairs.
+   In band 1 the LO comes from a second divide-by-two, which the first stage clocks in both bands. Its two latches (``awaiq_secondlatch``) are the first stage's latch at 0.12 mA, with 6-unit tails, 5 kOhm loads for the same 0.6 V swing and 3-unit follower sinks, because they run at half the rate and the band-1 current has little room at fast (see "Band-1 supply current at fast"). The master gives I and the slave Q, as in the first stage. The second stage is clocked by ``awaiq_clockbuf``, a CML buffer coupled through 200 fF from the master's followers at its input and to the second stage's clock pairs at its output. An identical buffer on the slave's followers serves as a dummy, with a 3 um by 3 um MIM on each output in place of the second stage's clock pairs, so the first stage's I and Q followers see the same load in both bands. The second stage and both clock buffers take their gate bias from the filtered latch bias through a pass switch, which ``bandon`` closes, and a pull-down, which ``bandoff`` closes, so they draw no current in band 0. In band 1, 5 of the 9 units of each first-stage follower sink are switched off the same way, because the followers then drive only the clock buffers and the deselected LO pairs.
 
    Each LO buffer steers its one load from four input pairs, a straight and a crossed pair for each stage, each pair with a tail of 40 units. The selected tail takes its gate from ``ibn`` through a band switch and a sideband switch in series, 8 um lvt devices wide enough that the tails follow ``ibn`` at the ripple frequencies as before, and a pull-down holds every other tail off. One tail conducts at a time, so the selection adds no current. The lower sideband inverts Q, so only the Q buffer follows ``lsb``, and the I buffer has the same pairs with its sideband inputs tied to the upper sideband.
 
@@ -136,61 +136,73 @@ Second divide-by-two and the mode selections
    ==========================================  ===========================  ===========================
    Figure                                      Band 0                       Band 1
    ==========================================  ===========================  ===========================
-   I/Q phase (``iq_phase_deg``)                90.000, 89.997, 89.999 deg   90.122, 90.103, 89.792 deg
+   I/Q phase (``iq_phase_deg``)                90.000, 89.997, 89.999 deg   90.06, 90.13, 89.87 deg
    LO frequency (``lo_freq_ghz``)              1.000 GHz                    0.500 GHz
-   LO swing (``lo_swing_v``)                   0.514, 0.573, 0.405 V        0.491, 0.550, 0.384 V
-   LO high level below vdd                     0.330, 0.335, 0.329 V        0.330, 0.336, 0.335 V
-   LO edge (``lo_edge_ps``)                    105.0, 108.0, 103.9 ps       213.0, 219.4, 203.7 ps
-   LO delay (``lo_delay_ps_per_mv``), ps/mV    -0.005, -0.012, 0.010        -0.016, -0.036, 0.010
-   Divider current (``idd_ma``)                3.172, 3.024, 3.278 mA       3.601, 3.429, 3.723 mA
+   LO swing (``lo_swing_v``)                   0.514, 0.573, 0.405 V        0.485, 0.551, 0.380 V
+   LO high level below vdd                     0.330, 0.335, 0.329 V        0.335, 0.341, 0.340 V
+   LO edge (``lo_edge_ps``)                    105.0, 108.0, 103.9 ps       230.6, 235.8, 223.8 ps
+   LO delay (``lo_delay_ps_per_mv``), ps/mV    -0.005, -0.012, 0.010        -0.018, -0.040, 0.010
+   Divider current (``idd_ma``)                3.172, 3.024, 3.278 mA       3.600, 3.427, 3.722 mA
    ==========================================  ===========================  ===========================
 
-   With ``--at lsb=1`` the bench reads 269.999 degrees in band 0 and 270.106 degrees in band 1 at tt, so Q leads I by 90 degrees. In band 1 the divider's current at tt splits into 1.236 mA for the first stage's tails, 0.161 mA for its remaining follower sinks, 0.309 mA for the second stage's tails, 0.117 mA for its follower sinks, 0.157 mA for the two clock buffers' tails, 1.518 mA for the selected LO tails and 0.105 mA for the level sinks (device currents averaged over the window in ngspice on a copy of the run). Against band 0, the second stage and its clock buffers add 0.625 mA and the switched follower units give back 0.194 mA.
+   With ``--at lsb=1`` the bench reads 269.999 degrees in band 0 and 270.11 degrees in band 1 at tt, so Q leads I. In band 1 the divider's current at tt splits into 1.236 mA for the first stage's tails, 0.161 mA for its remaining follower sinks, 0.232 mA for the second stage's tails, 0.117 mA for its follower sinks, 0.235 mA for the two clock buffers' tails, 1.517 mA for the selected LO tails and 0.105 mA for the level sinks (device currents averaged over the window in ngspice on a copy of the run). Against band 0, the second stage and its clock buffers add 0.626 mA and the switched follower units give back 0.194 mA.
 
-   On the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0,1``, extracted core, other blocks schematic) band 1 gives these figures. Each cell gives tt, slow and fast.
+   On the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0,1``, extracted core, other blocks schematic) band 1 gives the figures below. Each cell gives tt, slow and fast.
 
    ==========================================  ===========================
    Figure                                      Band 1, upper sideband
    ==========================================  ===========================
-   Conversion gain                             3.89, 3.77, 3.38 dB
-   Image suppression                           55.4, 57.6, 54.4 dB
-   Carrier feedthrough                         -64.5, -64.2, -64.4 dBc
-   Counter-IM3 and function margin             -47.65, -47.45, -48.34 dBc
-   Supply current                              10.09, 8.94, 11.95 mA
-   Function margin, 400 mV clock               47.65, 47.36, 48.61 dB
-   Image suppression, 400 mV clock             61.3, 59.4, 60.5 dB
+   Conversion gain                             3.82, 3.71, 3.26 dB
+   Image suppression                           55.1, 57.1, 55.6 dB
+   Carrier feedthrough                         -63.7, -64.4, -64.9 dBc
+   Counter-IM3 and function margin             -46.99, -47.22, -47.03 dBc
+   Supply current                              10.09, 8.94, 11.94 mA
+   Function margin, 400 mV clock               47.01, 47.23, 47.19 dB
+   Image suppression, 400 mV clock             61.4, 61.9, 60.5 dB
    ==========================================  ===========================
 
-   Meters in the supply of each block of the top cell, in ngspice on copies of the ssb runs at tt, read 3.191 mA for the divider in band 0 and 3.622 mA in band 1, and in both bands 3.134 mA for each branch, 0.205 mA for the bias and 1 nA for the mode receivers. With ``--at lsb=1`` the function margin is 44.12, 44.04 and 47.28 dB in band 0 and 43.31, 43.70 and 44.63 dB in band 1, and the image suppression 86.1, 83.3 and 87.6 dB in band 0 and 55.3, 57.4 and 54.3 dB in band 1. With ``meas.headroom --under xdivider`` on ``signoff sim signoff/awaiq.toml ssb --corner slow --schematic --samples 0 --at band=0,1``, the least divider margin at slow is 145 mV in band 0 (the first stage's tails, as before) and 114 mV in band 1 (the second stage's tails), and 80 mV with the 400 mV clock in both bands (the first stage's hold-side clock pair, as before).
+   Meters in the supply of each block of the top cell, in ngspice on copies of the ssb runs at tt, read 3.191 mA for the divider in band 0 and 3.620 mA in band 1, and in both bands 3.134 mA for each branch, 0.205 mA for the bias and 1 nA for the mode receivers. With ``--at lsb=1`` the function margin is 44.12, 44.04 and 47.28 dB in band 0 and 43.34, 43.71 and 44.87 dB in band 1, and the image suppression 86.2, 83.3 and 87.6 dB in band 0 and 55.1, 57.7 and 55.5 dB in band 1. With ``meas.headroom --under xdivider`` on ``signoff sim signoff/awaiq.toml ssb --corner slow --schematic --samples 0 --at band=0,1``, the least divider margin at slow is 145 mV in band 0 (the first stage's tails, as before) and 124 mV in band 1 (the second stage's tails), and 80 mV with the 400 mV clock in both bands (the first stage's hold-side clock pair, as before).
 
 Sideband pairs on the Q buffer alone
    The first selection gave the Q buffer a crossed pair of each kind for the lower sideband and the I buffer the same pairs wired straight, each pair on its stage's coupled gates. In band 0 the divider bench read 88.24 degrees at tt (``signoff sim signoff/awaiq.toml divider --corner tt --samples 0 --at band=0,1``, schematic), and 90.000 degrees with the Q buffer's pairs wired straight as well (ngspice on a copy of that run). An off pair still carries its gate swing to the outputs through the gate-drain overlap. The straight pair in I adds that charge to the on pair's Miller charge, while the crossed pair in Q, whose gate and drain move together, cancels it, so I lagged Q by about 4.9 ps. Taking the sideband pairs from the other channel's followers, I and Q swapped, gave 89.99 degrees but a 111 ps LO edge in ngspice on a copy of the run, because each off pair then puts the other channel's edge on the output. Each buffer now holds a straight and a crossed pair for each stage and only the Q buffer follows ``lsb``, which gives 90.000 degrees in band 0 at tt.
 
 Clock buffer coupled straight from the followers
-   The first clock buffer took the master's follower outputs on its lvt pair directly. At slow the followers sit about 0.85 V below the latch nodes, so the pair's source fell to 0.01 V, the buffer's tail was in triode and the clock reached the second stage with 0.07 V of swing. The second stage then ran free, and the divider bench read an LO of 2.155 GHz at slow in band 1. The pair now takes the followers through 200 fF onto a level of its own. A level 0.85 V below vdd left the tail at -60 mV of V_DS - V_dsat at slow (``meas.headroom`` on the ssb run), and 0.65 V left it at 33 mV (divider bench), because the 2 um pair needs 0.85 V of gate-source voltage at slow. With the level 0.5 V below vdd the tail keeps 166 mV at slow in the ssb run, and the pair keeps 335 mV at fast on the divider bench.
+   The first clock buffer took the master's follower outputs on its lvt pair directly. At slow the followers sit about 0.85 V below the latch nodes, so the pair's source fell to 0.01 V, the buffer's tail was in triode and the clock reached the second stage with 0.07 V of swing. The second stage then ran free, and the divider bench read an LO of 2.155 GHz at slow in band 1. The pair now takes the followers through 200 fF onto a level of its own. A level 0.85 V below vdd left the tail at -60 mV of V_DS - V_dsat at slow (``meas.headroom`` on the ssb run), and 0.65 V left it at 33 mV (divider bench), because the 2 um pair needs 0.85 V of gate-source voltage at slow. With the level 0.5 V below vdd the tail keeps 155 mV at slow in the ssb run, and the pair keeps 605 mV at fast on the divider bench.
+
+Clock buffer offset in band 1
+   The first 16-seed run at band 1 (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1``, extracted core) gave 20.9 dB of image suppression at worst (sample 7) and four samples under 28 dB, against 37.6 dB at worst in band 0. In sample 7 the clock buffer's output had a duty of 45.9 % from an input of 49.7 %: its 2 um pair, not fully steered by the followers' 0.27 V swing, had about 33 mV of offset against an input slope of 3.5 mV/ps. The buffer's outputs were then DC-coupled to the second stage's clock pairs. The divider bench over 16 seeds (``signoff sim signoff/awaiq.toml divider --corner tt --samples 16 --at band=1``) gave these spreads of the I/Q phase:
+
+   #. As first built: 4.14 degrees sigma, 83.6 to 98.8 degrees.
+   #. An 8 um input pair, in ngspice on copies of the four worst ssb samples: 20.9, 24.0, 27.0 and 27.3 dB became 26.4, 27.6, 32.3 and 30.1 dB. Not kept alone.
+   #. The output coupled through 200 fF onto the gate level, which takes the buffer's offset out: 1.34 degrees sigma, 88.1 to 92.5 degrees. Kept. With it, the 8 um input pair gave 1.29 degrees and 12 um clock pairs in the second stage 1.25 degrees, and neither was kept.
+   #. 40 uA moved from the second stage's tails (8 to 6 units) to the clock buffers (4 to 6 units), which sharpens the clock's edges: 1.17 degrees sigma, 88.6 to 92.3 degrees. Kept.
+
+   In the worst seed of the coupled buffer, setting the kit's mismatch to zero in the second stage's latches alone moved the phase from 88.11 to 89.91 degrees. Its clock pairs alone gave 90.26 degrees and its track and hold pairs alone 91.04 degrees, so the rest comes from the latches' own offsets against the clock's 2.1 mV/ps. A buffer of 240 uA with 1.67 kOhm loads and an 8 um pair gave 0.87 degrees sigma, but its current does not fit the 12 mA at fast. The final 16-seed run gives MCBAND1 in band 1 and MCBAND0 in band 0 (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1 -j 2``, extracted core).
 
 Band-1 supply current at fast
-   The plan gives band 1 about 0.8 mA. The first second stage, at half the first stage's current (16-unit tails, 5-unit follower sinks and 6-unit clock buffers), added 1.05 mA at tt, 10.69 mA for the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at band=0,1``). The whole circuit draws 11.45 mA at fast in band 0, and the divider bench added 1.07 mA at fast, so band 1 would have read about 12.5 mA there against the 12 mA that the band-1 rows carry. The second stage now runs at a quarter of the first stage's current with 3-unit follower sinks and 4-unit clock buffers, and 5 of the 9 units of each first-stage follower sink are off in band 1. The first-stage followers then swing about 0.27 V, which steers most of the clock buffer's tail and gives a 0.3 V clock at tt. Band 1 now adds 0.43 mA at tt, and the whole circuit draws 10.09, 8.94 and 11.95 mA at tt, slow and fast, 50 uA inside 12 mA at fast.
+   The plan gives band 1 about 0.8 mA. The first second stage, at half the first stage's current (16-unit tails, 5-unit follower sinks and 6-unit clock buffers), added 1.05 mA at tt, 10.69 mA for the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at band=0,1``). The whole circuit draws 11.45 mA at fast in band 0, and the divider bench added 1.07 mA at fast, so band 1 would have read about 12.5 mA there against the 12 mA that the band-1 rows carry. The second stage's tails now take 6 units, its follower sinks 3 units and each clock buffer 6 units, and 5 of the 9 units of each first-stage follower sink are off in band 1. The first-stage followers then swing about 0.27 V, which steers most of the clock buffer's tail. Band 1 adds 0.43 mA at tt, and the whole circuit draws 10.09, 8.94 and 11.94 mA at tt, slow and fast, 60 uA inside 12 mA at fast.
 
 Second stage's tails at slow
-   With the clock's middle 0.55 V below vdd, as at the first stage's clock pair, and 4 um track and hold pairs, the second stage's tails kept 54 mV at slow in band 1 and its clock pairs 99 mV at fast (divider bench, ``meas.headroom``). The clock's middle was raised to 0.51 V below vdd and the track and hold pairs widened to 6 um, which lifts the track node. The tails now keep 86 mV at slow on the divider bench and 114 mV in the ssb run, and the least margin at fast is the first stage's clock pair at 89 mV, as in band 0.
+   With the clock's middle 0.55 V below vdd, as at the first stage's clock pair, and 4 um track and hold pairs, the second stage's tails kept 54 mV at slow in band 1 and its clock pairs 99 mV at fast (divider bench, ``meas.headroom``). The track and hold pairs were widened to 6 um, which lifts the track node, and the clock now sits on the clock buffer's gate level, 0.5 V below vdd. The tails keep 101 mV at slow on the divider bench, and the least margin at fast is the first stage's clock pair at 89 mV, as in band 0.
 
 LO edges in band 0
-   The selection adds three pairs' drains to each LO output and the clock buffers' inputs to the followers, so the band-0 LO edge went from 95.2, 94.8 and 97.4 ps to 105.0, 108.0 and 103.9 ps at tt, slow and fast, and the LO swing from 0.528, 0.596 and 0.414 V to 0.514, 0.573 and 0.405 V (divider bench). In ngspice on copies of the run at tt, the edge read 102.8 ps without the clock buffers, 101.9 ps without the first stage's crossed pair and 101.6 ps without the second stage's pairs. The second stage's pairs went from 12 um to 8 um (1.9 ps back) and the clock buffer's input from 4 um to 2 um (0.5 ps back). A 50 fF clock coupling in place of 200 fF gave 0.6 ps and was not kept. The first stage's crossed pair must match the straight one, or the buffers differ in the lower sideband, and a shorter edge at the same swing needs more tail current. The high level moves from 0.320 V to 0.330 V below vdd at tt, the divider's current is unchanged, and the whole-circuit figures in band 0 move as follows (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0,1`` and ``signoff sim signoff/awaiq.toml ripple --corner slow --samples 0``, extracted core, other blocks schematic). Each cell gives tt, slow and fast.
+   The selection adds three pairs' drains to each LO output and the clock buffers' inputs to the followers, so the band-0 LO edge went from 95.2, 94.8 and 97.4 ps to 105.0, 108.0 and 103.9 ps at tt, slow and fast, and the LO swing from 0.528, 0.596 and 0.414 V to 0.514, 0.573 and 0.405 V (divider bench). In ngspice on copies of the run at tt, the edge read 102.8 ps without the clock buffers, 101.9 ps without the first stage's crossed pair and 101.6 ps without the second stage's pairs. The second stage's pairs went from 12 um to 8 um (1.9 ps back) and the clock buffer's input from 4 um to 2 um (0.5 ps back). A 50 fF input coupling in place of 200 fF gave 0.6 ps and was not kept. The first stage's crossed pair must match the straight one, or the buffers differ in the lower sideband, and a shorter edge at the same swing needs more tail current. The high level moves from 0.320 V to 0.330 V below vdd at tt, the divider's current is unchanged, and the whole-circuit figures in band 0 move as follows (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0,1`` and ``signoff sim signoff/awaiq.toml ripple --corner tt,slow,fast --samples 0``, extracted core, other blocks schematic). Each cell gives tt, slow and fast.
 
    ==========================================  ===========================  ===========================
    Figure                                      Before                       Now
    ==========================================  ===========================  ===========================
    Conversion gain                             1.06, 0.12, 1.26 dB          1.03, 0.18, 1.16 dB
-   Image suppression                           89.5, 89.8, 86.2 dB          85.1, 87.3, 84.7 dB
-   Counter-IM3 and function margin             -47.62, -47.83, -47.99 dBc   -47.84, -47.89, -48.40 dBc
+   Image suppression                           89.5, 89.8, 86.2 dB          85.1, 87.6, 84.8 dB
+   Counter-IM3 and function margin             -47.62, -47.83, -47.99 dBc   -47.83, -47.89, -48.41 dBc
    Carrier feedthrough                         -66.2, -67.4, -65.5 dBc      -65.7, -66.6, -65.6 dBc
    Function margin, 400 mV clock               47.82, 47.70, 50.08 dB       48.08, 47.84, 50.47 dB
-   Image suppression, 400 mV clock             85.8, 83.1, 85.6 dB          83.3, 81.4, 84.2 dB
+   Image suppression, 400 mV clock             85.8, 83.1, 85.6 dB          83.5, 81.5, 84.4 dB
    Image suppression, 49 % and 51 % duty, tt   40.73 dB                     40.71 dB
    Supply current                              9.664, 8.554, 11.45 mA       9.664, 8.554, 11.45 mA
-   Ripple spur at slow                         -47.74 dBc                   -48.17 dBc
+   Ripple spur                                 -51.60, -47.74, -54.74 dBc   -51.17, -48.17, -53.46 dBc
    ==========================================  ===========================  ===========================
+
+   The ripple spur at slow with 125 and 250 MHz ripple is -43.75 and -40.57 dBc, against -43.35 and -39.97 dBc before (``--at ripfreq=125e6,250e6``). The LO tails now take their gates through the selection switches, and the model bench at tt reads 8.1 %/V of AM against 14.0 %/V, with a model ripple spur of -54.32 dBc against -53.91 dBc (``signoff sim signoff/awaiq.toml model --corner tt --samples 0``).
 
 Scratch copies without the kit's compatibility mode
    ngspice on a copy of a divider run read 89.78 degrees in band 1 at tt, where the run itself read 90.12 degrees, because the copy started without the settings that ``signoff sim`` gives ngspice (``ngbehavior=hsa``). Copies now run with a ``.spiceinit`` holding them, as ``meas.headroom`` writes.
