@@ -32,7 +32,7 @@ xrgatesecondn level secondgaten vss sky130_fd_pr__res_high_po w=0.35 l=40
 
 * input pairs, a straight and a crossed one for each stage, all on the one load
 * standard vt keeps them saturated with their gates at the coupled level
-* an off pair's gate-drain charge then opposes that of the on pair of its stage, so no selection adds a miller load
+* the off pair of the running stage is wired the other way round, so its gate and drain move together and add no miller charge
 xfirstp outn firstgatep firsttail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 xfirstn outp firstgaten firsttail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
 xfirstcrossp outp firstgatep firstcrosstail vss sky130_fd_pr__nfet_01v8 w=12 l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2

@@ -170,17 +170,17 @@ Clock buffer coupled straight from the followers
    The first clock buffer took the master's follower outputs on its lvt pair directly. At slow the followers sit about 0.85 V below the latch nodes, so the pair's source fell to 0.01 V, the buffer's tail was in triode and the clock reached the second stage with 0.07 V of swing. The second stage then ran free, and the divider bench read an LO of 2.155 GHz at slow in band 1. The pair now takes the followers through 200 fF onto a level of its own. A level 0.85 V below vdd left the tail at -60 mV of V_DS - V_dsat at slow (``meas.headroom`` on the ssb run), and 0.65 V left it at 33 mV (divider bench), because the 2 um pair needs 0.85 V of gate-source voltage at slow. With the level 0.5 V below vdd the tail keeps 155 mV at slow in the ssb run, and the pair keeps 605 mV at fast on the divider bench.
 
 Clock buffer offset in band 1
-   The first 16-seed run at band 1 (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1``, extracted core) gave 20.9 dB of image suppression at worst (sample 7) and four samples under 28 dB, against 37.6 dB at worst in band 0. In sample 7 the clock buffer's output had a duty of 45.9 % from an input of 49.7 %: its 2 um pair, not fully steered by the followers' 0.27 V swing, had about 33 mV of offset against an input slope of 3.5 mV/ps. The buffer's outputs were then DC-coupled to the second stage's clock pairs. The divider bench over 16 seeds (``signoff sim signoff/awaiq.toml divider --corner tt --samples 16 --at band=1``) gave these spreads of the I/Q phase:
+   The first 16-seed run at band 1 (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1``, extracted core) gave 20.9 dB of image suppression at worst (sample 7) and four samples under 28 dB, against 37.6 dB at worst in band 0. In sample 7 the clock buffer's output had a duty of 45.9 % from an input of 49.7 %, because its 2 um pair, not fully steered by the followers' 0.27 V swing, had about 33 mV of offset against an input slope of 3.5 mV/ps. At that time the buffer's outputs drove the second stage's clock pairs directly. The divider bench over 16 seeds (``signoff sim signoff/awaiq.toml divider --corner tt --samples 16 --at band=1``) gave these spreads of the I/Q phase:
 
    #. As first built: 4.14 degrees sigma, 83.6 to 98.8 degrees.
-   #. An 8 um input pair, in ngspice on copies of the four worst ssb samples: 20.9, 24.0, 27.0 and 27.3 dB became 26.4, 27.6, 32.3 and 30.1 dB. Not kept alone.
+   #. In ngspice on copies of the four worst ssb samples, an 8 um input pair took their image suppression from 20.9, 24.0, 27.0 and 27.3 dB to 26.4, 27.6, 32.3 and 30.1 dB. Not kept alone.
    #. The output coupled through 200 fF onto the gate level, which takes the buffer's offset out: 1.34 degrees sigma, 88.1 to 92.5 degrees. Kept. With it, the 8 um input pair gave 1.29 degrees and 12 um clock pairs in the second stage 1.25 degrees, and neither was kept.
    #. 40 uA moved from the second stage's tails (8 to 6 units) to the clock buffers (4 to 6 units), which sharpens the clock's edges: 1.17 degrees sigma, 88.6 to 92.3 degrees. Kept.
 
-   In the worst seed of the coupled buffer, setting the kit's mismatch to zero in the second stage's latches alone moved the phase from 88.11 to 89.91 degrees. Its clock pairs alone gave 90.26 degrees and its track and hold pairs alone 91.04 degrees, so the rest comes from the latches' own offsets against the clock's 2.1 mV/ps. A buffer of 240 uA with 1.67 kOhm loads and an 8 um pair gave 0.87 degrees sigma, but its current does not fit the 12 mA at fast. The final 16-seed run gives MCBAND1 in band 1 and MCBAND0 in band 0 (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1 -j 2``, extracted core).
+   In the worst of the 16 seeds of attempt 3, setting the kit's mismatch to zero in the second stage's latches alone moved the phase from 88.11 to 89.91 degrees. Its clock pairs alone gave 90.26 degrees and its track and hold pairs alone 91.04 degrees, so the rest comes from the latches' own offsets against the clock's 2.1 mV/ps. A buffer of 240 uA with 1.67 kOhm loads and an 8 um pair gave 0.87 degrees sigma, but its current does not fit the 12 mA at fast. The final 16-seed run (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16 --at band=0,1 -j 2``, extracted core) gives 32.19 dB of image suppression at worst in band 1 (sample 15) and 35.81 dB in band 0 (sample 2), and -33.28 and -33.42 dBc of carrier at worst (sample 11 in both). The new devices lie ahead of the branches in the netlist, so the band-0 samples draw other offsets than before (see "Mismatch samples moved"). One band-1 sample is under the 35 dB of the stretch row.
 
 Band-1 supply current at fast
-   The plan gives band 1 about 0.8 mA. The first second stage, at half the first stage's current (16-unit tails, 5-unit follower sinks and 6-unit clock buffers), added 1.05 mA at tt, 10.69 mA for the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at band=0,1``). The whole circuit draws 11.45 mA at fast in band 0, and the divider bench added 1.07 mA at fast, so band 1 would have read about 12.5 mA there against the 12 mA that the band-1 rows carry. The second stage's tails now take 6 units, its follower sinks 3 units and each clock buffer 6 units, and 5 of the 9 units of each first-stage follower sink are off in band 1. The first-stage followers then swing about 0.27 V, which steers most of the clock buffer's tail. Band 1 adds 0.43 mA at tt, and the whole circuit draws 10.09, 8.94 and 11.94 mA at tt, slow and fast, 60 uA inside 12 mA at fast.
+   The plan gives band 1 about 0.8 mA. The first second stage, at half the first stage's current (16-unit tails, 5-unit follower sinks and 6-unit clock buffers), added 1.05 mA at tt, 10.69 mA for the whole circuit (``signoff sim signoff/awaiq.toml ssb --corner tt --samples 0 --at band=0,1``). The whole circuit draws 11.45 mA at fast in band 0, and the divider bench added 1.07 mA at fast, so band 1 would have read about 12.5 mA there, against the 12 mA that band 1 is held to at every corner. The second stage's tails now take 6 units, its follower sinks 3 units and each clock buffer 6 units, and 5 of the 9 units of each first-stage follower sink are off in band 1. The first-stage followers then swing about 0.27 V, which steers most of the clock buffer's tail. Band 1 adds 0.43 mA at tt, and the whole circuit draws 10.09, 8.94 and 11.94 mA at tt, slow and fast, 60 uA inside 12 mA at fast.
 
 Second stage's tails at slow
    With the clock's middle 0.55 V below vdd, as at the first stage's clock pair, and 4 um track and hold pairs, the second stage's tails kept 54 mV at slow in band 1 and its clock pairs 99 mV at fast (divider bench, ``meas.headroom``). The track and hold pairs were widened to 6 um, which lifts the track node, and the clock now sits on the clock buffer's gate level, 0.5 V below vdd. The tails keep 101 mV at slow on the divider bench, and the least margin at fast is the first stage's clock pair at 89 mV, as in band 0.

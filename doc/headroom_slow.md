@@ -5,51 +5,53 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 
 | Device | Model | V_DS - V_dsat (mV) | 50 mV |
 |---|---|---|---|
-| xbranchi.xgm.xmirrorp | nfet_01v8 | 77 | met |
-| xbranchi.xgm.xmirrorn | nfet_01v8 | 77 | met |
+| xbranchi.xgm.xmirrorp | nfet_01v8 | 76 | met |
+| xbranchi.xgm.xmirrorn | nfet_01v8 | 76 | met |
 | xbranchi.xgm.xsourcep | pfet_01v8 | 96 | met |
 | xbranchi.xgm.xsourcen | pfet_01v8 | 96 | met |
-| xbranchi.xcmfb.xtail | nfet_01v8 | 123 | met |
-| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 127 | met |
-| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 127 | met |
+| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 117 | met |
+| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 118 | met |
+| xbranchi.xcmfb.xtail | nfet_01v8 | 122 | met |
 | xdivider.xmaster.xtail | nfet_01v8 | 145 | met |
 | xdivider.xslave.xtail | nfet_01v8 | 145 | met |
-| xdivider.xslave.xsink | nfet_01v8 | 149 | met |
-| xdivider.xmaster.xsink | nfet_01v8 | 149 | met |
-| xbranchi.xcmfb.xsense | nfet_01v8 | 152 | met |
-| xbranchi.xcmfb.xreference | nfet_01v8 | 152 | met |
-| xdivider.xmaster.xct | nfet_01v8 | 156 | met |
-| xdivider.xslave.xct | nfet_01v8 | 156 | met |
-| xdivider.xslave.xch | nfet_01v8 | 157 | met |
-| xdivider.xmaster.xch | nfet_01v8 | 157 | met |
-| xdivider.xbufq.xtail | nfet_01v8 | 164 | met |
-| xdivider.xbufi.xtail | nfet_01v8 | 164 | met |
+| xbranchi.xcmfb.xsense | nfet_01v8 | 150 | met |
+| xbranchi.xcmfb.xreference | nfet_01v8 | 151 | met |
+| xdivider.xmaster.xct | nfet_01v8 | 155 | met |
+| xdivider.xslave.xct | nfet_01v8 | 155 | met |
+| xdivider.xslave.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xslave.xsink | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsink | nfet_01v8 | 156 | met |
+| xdivider.xslave.xch | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xch | nfet_01v8 | 156 | met |
+| xdivider.xbufi.xtailfirst | nfet_01v8 | 168 | met |
+| xdivider.xbufq.xtailfirst | nfet_01v8 | 168 | met |
 | xbranchi.xgm.xsinkn | nfet_01v8 | 175 | met |
 | xbranchi.xgm.xsinkp | nfet_01v8 | 175 | met |
-| xbranchi.xcmfb.xloadp | pfet_01v8 | 178 | met |
-| xbranchi.xcmfb.xloadn | pfet_01v8 | 178 | met |
-| xdivider.xbufq.xin | nfet_01v8 | 240 | met |
-| xdivider.xbufi.xip | nfet_01v8 | 240 | met |
-| xdivider.xbufi.xin | nfet_01v8 | 241 | met |
-| xdivider.xbufq.xip | nfet_01v8 | 241 | met |
+| xbranchi.xcmfb.xloadp | pfet_01v8 | 177 | met |
+| xbranchi.xcmfb.xloadn | pfet_01v8 | 177 | met |
 | xdivider.xmaster.xhp | nfet_01v8 | 266 | met |
 | xdivider.xslave.xhp | nfet_01v8 | 266 | met |
 | xdivider.xmaster.xhn | nfet_01v8 | 266 | met |
-| xdivider.xslave.xhn | nfet_01v8 | 266 | met |
+| xdivider.xbufi.xfirstn | nfet_01v8 | 272 | met |
+| xdivider.xbufq.xfirstp | nfet_01v8 | 272 | met |
+| xdivider.xbufq.xfirstn | nfet_01v8 | 272 | met |
+| xdivider.xbufi.xfirstp | nfet_01v8 | 273 | met |
 | xbranchi.xcmfb.xreplicap | nfet_01v8 | 277 | met |
 | xbranchi.xcmfb.xreplican | nfet_01v8 | 277 | met |
-| xdivider.xslave.xdn | nfet_01v8 | 368 | met |
-| xdivider.xmaster.xdp | nfet_01v8 | 368 | met |
-| xdivider.xslave.xdp | nfet_01v8 | 368 | met |
-| xdivider.xmaster.xdn | nfet_01v8 | 368 | met |
-| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 442 | met |
-| xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 442 | met |
-| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 442 | met |
-| xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 443 | met |
+| xdivider.xslave.xhn | nfet_01v8 | 283 | met |
+| xdivider.xslave.xdn | nfet_01v8 | 369 | met |
+| xdivider.xmaster.xdp | nfet_01v8 | 369 | met |
+| xdivider.xslave.xdp | nfet_01v8 | 369 | met |
+| xdivider.xmaster.xdn | nfet_01v8 | 369 | met |
+| xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 448 | met |
+| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 448 | met |
+| xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 448 | met |
+| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 448 | met |
 | xbranchi.xgm.xshiftsinkn | nfet_01v8 | 531 | met |
 | xbranchi.xgm.xshiftsinkp | nfet_01v8 | 531 | met |
 | xbranchi.xgm.xcbreplica | nfet_01v8_lvt | 612 | met |
-| xbranchi.xgm.xcbsource | pfet_01v8 | 649 | met |
+| xbranchi.xgm.xcbsource | pfet_01v8 | 648 | met |
 | xbranchi.xcmfb.xndiode | nfet_01v8 | 673 | met |
 | xdivider.xdiode | nfet_01v8 | 696 | met |
 | xdivider.xmaster.xfollown | nfet_01v8_lvt | 733 | met |
@@ -61,78 +63,236 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xgm.xshiftp | nfet_01v8_lvt | 870 | met |
 | xbranchi.xgm.xshiftn | nfet_01v8_lvt | 870 | met |
 | xdivider.xckin.xsink | nfet_01v8 | 983 | met |
-| xbranchi.xcmfb.xsensediode | pfet_01v8 | 986 | met |
-| xbranchi.xcmfb.xreferencediode | pfet_01v8 | 990 | met |
+| xbranchi.xcmfb.xsensediode | pfet_01v8 | 985 | met |
+| xbranchi.xcmfb.xreferencediode | pfet_01v8 | 989 | met |
 | xbranchi.xcmfb.xloaddiode | pfet_01v8 | 1023 | met |
-| xdivider.xbufi.xlevelsink | nfet_01v8 | 1074 | met |
-| xdivider.xbufq.xlevelsink | nfet_01v8 | 1074 | met |
-| xbranchi.xcmfb.xpush | pfet_01v8 | 1131 | met |
+| xdivider.xbufi.xlevelsink | nfet_01v8 | 1080 | met |
+| xdivider.xbufq.xlevelsink | nfet_01v8 | 1080 | met |
+| xbranchi.xcmfb.xpush | pfet_01v8 | 1130 | met |
 | xbranchi.xgm.xpdiode | pfet_01v8 | 1140 | met |
+| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xch | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xfirstcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xfirstcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xfirstcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xfollowp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xslave2.xfollown | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xfollowp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xfollown | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xfirstcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclockdummy.xinp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclockdummy.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xdp | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xdn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xdp | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xdn | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xhp | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xhn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xhp | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xhn | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xsinkdown | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xtailfirstcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailfirstcross | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xsink | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xsink | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xlevelsink | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xlevelsink | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondp | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xseconddown | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xsinkpass | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpasssecondlower | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpasssecondlower | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondupper | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondupper | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownfirstcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownfirstcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 
 ## Baseband 0.4 V differential peak
 
 | Device | Model | V_DS - V_dsat (mV) | 50 mV |
 |---|---|---|---|
-| xbranchi.xcmfb.xloadn | pfet_01v8 | 57 | met |
 | xbranchi.xcmfb.xloadp | pfet_01v8 | 57 | met |
-| xbranchi.xgm.xmirrorn | nfet_01v8 | 63 | met |
-| xbranchi.xgm.xmirrorp | nfet_01v8 | 63 | met |
+| xbranchi.xcmfb.xloadn | pfet_01v8 | 57 | met |
+| xbranchi.xgm.xmirrorn | nfet_01v8 | 62 | met |
+| xbranchi.xgm.xmirrorp | nfet_01v8 | 62 | met |
 | xbranchi.xgm.xsourcen | pfet_01v8 | 79 | met |
 | xbranchi.xgm.xsourcep | pfet_01v8 | 79 | met |
+| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 81 | met |
+| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 81 | met |
 | xbranchi.xgm.xsinkp | nfet_01v8 | 84 | met |
 | xbranchi.xgm.xsinkn | nfet_01v8 | 84 | met |
-| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 90 | met |
-| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 90 | met |
 | xbranchi.xcmfb.xtail | nfet_01v8 | 122 | met |
-| xbranchi.xcmfb.xsense | nfet_01v8 | 140 | met |
+| xbranchi.xcmfb.xsense | nfet_01v8 | 137 | met |
 | xdivider.xmaster.xtail | nfet_01v8 | 145 | met |
 | xdivider.xslave.xtail | nfet_01v8 | 145 | met |
-| xdivider.xslave.xsink | nfet_01v8 | 149 | met |
-| xdivider.xmaster.xsink | nfet_01v8 | 149 | met |
 | xbranchi.xcmfb.xreference | nfet_01v8 | 150 | met |
-| xdivider.xmaster.xct | nfet_01v8 | 156 | met |
-| xdivider.xslave.xct | nfet_01v8 | 156 | met |
-| xdivider.xslave.xch | nfet_01v8 | 157 | met |
-| xdivider.xmaster.xch | nfet_01v8 | 157 | met |
-| xdivider.xbufi.xtail | nfet_01v8 | 164 | met |
-| xdivider.xbufq.xtail | nfet_01v8 | 164 | met |
-| xdivider.xbufq.xip | nfet_01v8 | 240 | met |
-| xdivider.xbufi.xin | nfet_01v8 | 241 | met |
-| xdivider.xbufi.xip | nfet_01v8 | 241 | met |
-| xdivider.xbufq.xin | nfet_01v8 | 242 | met |
+| xdivider.xmaster.xct | nfet_01v8 | 155 | met |
+| xdivider.xslave.xct | nfet_01v8 | 155 | met |
+| xdivider.xslave.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xslave.xsink | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsink | nfet_01v8 | 156 | met |
+| xdivider.xslave.xch | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xch | nfet_01v8 | 156 | met |
+| xdivider.xbufi.xtailfirst | nfet_01v8 | 168 | met |
+| xdivider.xbufq.xtailfirst | nfet_01v8 | 168 | met |
 | xbranchi.xcmfb.xreplicap | nfet_01v8 | 262 | met |
 | xbranchi.xcmfb.xreplican | nfet_01v8 | 262 | met |
-| xdivider.xmaster.xhn | nfet_01v8 | 266 | met |
-| xdivider.xslave.xhn | nfet_01v8 | 266 | met |
 | xdivider.xmaster.xhp | nfet_01v8 | 266 | met |
 | xdivider.xslave.xhp | nfet_01v8 | 266 | met |
-| xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 341 | met |
-| xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 341 | met |
-| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 341 | met |
-| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 342 | met |
-| xdivider.xslave.xdp | nfet_01v8 | 368 | met |
-| xdivider.xmaster.xdn | nfet_01v8 | 368 | met |
-| xdivider.xslave.xdn | nfet_01v8 | 368 | met |
-| xdivider.xmaster.xdp | nfet_01v8 | 368 | met |
+| xdivider.xmaster.xhn | nfet_01v8 | 266 | met |
+| xdivider.xbufi.xfirstn | nfet_01v8 | 272 | met |
+| xdivider.xbufq.xfirstp | nfet_01v8 | 273 | met |
+| xdivider.xbufq.xfirstn | nfet_01v8 | 273 | met |
+| xdivider.xbufi.xfirstp | nfet_01v8 | 273 | met |
+| xdivider.xslave.xhn | nfet_01v8 | 283 | met |
+| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 345 | met |
+| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 345 | met |
+| xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 346 | met |
+| xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 346 | met |
+| xdivider.xslave.xdn | nfet_01v8 | 369 | met |
+| xdivider.xmaster.xdp | nfet_01v8 | 369 | met |
+| xdivider.xslave.xdp | nfet_01v8 | 369 | met |
+| xdivider.xmaster.xdn | nfet_01v8 | 369 | met |
 | xbranchi.xgm.xshiftsinkp | nfet_01v8 | 490 | met |
 | xbranchi.xgm.xshiftsinkn | nfet_01v8 | 490 | met |
-| xbranchi.xgm.xcbreplica | nfet_01v8_lvt | 612 | met |
+| xbranchi.xgm.xcbreplica | nfet_01v8_lvt | 611 | met |
 | xbranchi.xgm.xcbsource | pfet_01v8 | 645 | met |
 | xbranchi.xcmfb.xndiode | nfet_01v8 | 673 | met |
 | xbranchi.xgm.xinputn | nfet_01v8_lvt | 692 | met |
 | xbranchi.xgm.xinputp | nfet_01v8_lvt | 692 | met |
 | xdivider.xdiode | nfet_01v8 | 696 | met |
-| xdivider.xmaster.xfollowp | nfet_01v8_lvt | 733 | met |
 | xdivider.xmaster.xfollown | nfet_01v8_lvt | 733 | met |
-| xdivider.xslave.xfollowp | nfet_01v8_lvt | 733 | met |
+| xdivider.xmaster.xfollowp | nfet_01v8_lvt | 733 | met |
 | xdivider.xslave.xfollown | nfet_01v8_lvt | 733 | met |
+| xdivider.xslave.xfollowp | nfet_01v8_lvt | 733 | met |
 | xbranchi.xgm.xshiftp | nfet_01v8_lvt | 857 | met |
 | xbranchi.xgm.xshiftn | nfet_01v8_lvt | 857 | met |
 | xdivider.xckin.xsink | nfet_01v8 | 983 | met |
 | xbranchi.xcmfb.xsensediode | pfet_01v8 | 985 | met |
 | xbranchi.xcmfb.xreferencediode | pfet_01v8 | 988 | met |
 | xbranchi.xcmfb.xloaddiode | pfet_01v8 | 1022 | met |
-| xdivider.xbufi.xlevelsink | nfet_01v8 | 1074 | met |
-| xdivider.xbufq.xlevelsink | nfet_01v8 | 1074 | met |
-| xbranchi.xcmfb.xpush | pfet_01v8 | 1124 | met |
+| xdivider.xbufq.xlevelsink | nfet_01v8 | 1080 | met |
+| xdivider.xbufi.xlevelsink | nfet_01v8 | 1080 | met |
+| xbranchi.xcmfb.xpush | pfet_01v8 | 1122 | met |
 | xbranchi.xgm.xpdiode | pfet_01v8 | 1140 | met |
+| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xch | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xfirstcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xfirstcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xfirstcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xfollowp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xslave2.xfollown | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xfollowp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xfollown | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xfirstcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclockdummy.xinp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclockdummy.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xmaster2.xdp | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xdn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xdp | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xdn | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xhp | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xhn | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xhp | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xhn | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xsinkdown | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xtailfirstcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailfirstcross | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xsink | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xsink | nfet_01v8 | - | off in the window |
+| xdivider.xclock.xlevelsink | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xlevelsink | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondp | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xseconddown | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xsinkpass | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xpasssecondlower | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpasssecondlower | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondupper | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownsecondupper | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufi.xdownfirstcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownfirstcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
