@@ -418,6 +418,9 @@ PMOS headroom read from ngspice
 Noise bench with a static clock
    With the clock static (ckp high) and nothing else held, the operating point of the whole modulator put all four LO lines at 1.215 V and every latch node at 1.504 V, so no switch was held. The clock input and the LO buffers are both AC-coupled, so a static clock reaches neither the latch clock pairs nor the buffer pairs, and a divider with a balanced clock rests at its symmetric point. Holding the clock pair gates at the clock's crest (13 uA through each 6 kOhm bias resistor) with a ``.nodeset`` on the latch nodes still gave the symmetric point. ``benches/noise.sp`` now holds the LO lines with DC currents of half each buffer's tail, which gives the levels of a fully switched buffer (1.443 V and 0.987 V at tt), and leaves the divider at its symmetric point, where it makes 0.0011 % of the output noise power (``make noise``, ``doc/noise.md``). ngspice on a copy of the ssb run at tt gives LO crests of 1.479 V and 0.924 V over the window, so the held switches are driven a little less hard than the running ones at their crests.
 
+Mode parameters shadowed by the pin nets
+   The first ssb and ripple decks with the mode pins wrote the band and lsb columns of their records from ``.csparam`` vectors named ``band`` and ``lsb``. In a control block ngspice takes a name that is also a node for that node's voltage, so the columns read the pin voltage, 1.8 V at band 1 and a few hundred pV of solver residue at band 0. The measurement refused the records ("neither 0 nor 1", "not constant"), which showed first in the slow wake-up run, whose operating point needed source stepping. The decks now read the parameters as ``bandlevel``, ``lsblevel`` and ``enablelevel``.
+
 Supply current budget
    After the divider's follower sinks were cut, the whole circuit drew 9.76 mA at tt against the plan's 9.7 mA. ngspice on a copy of the ssb run at tt, with a meter in the supply of each block inside the top cell, gave 0.21 mA for the bias, 3.19 mA for the divider and 3.18 mA for each branch. The bias is 0.19 mA under its 0.4 mA, and the branches are 0.13 mA each over their 3.05 mA (transconductor with its quad current, and CMFB), which is the 60 uA that each of the two level shifters gained over its first 30 uA to hold counter-IM3 at fast (see "Clamping loop with the larger sinks"). Three changes were tried, each with ``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0`` and ``signoff sim signoff/crossings/awaiq.toml ssb --corner slow_hot,fast_high_rc --samples 0`` (extracted core).
 

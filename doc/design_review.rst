@@ -147,7 +147,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - The ripple spur rises 5 to 6 dB per octave of ripple frequency and reaches -39.97 dBc at slow with 250 MHz, while a CPU's clock need not be 62.5 MHz.
      - medium
      - Ripple frequency as a bench parameter with coherent windows. The path from vdd found block by block and cut.
-     - ``benches/ripple.sp`` (``ripfreq``) and ``meas/sideband.py`` (``ripple_windows``), with ``tests/test_meas.py`` (a 250 MHz record with a known spur, a 10 MHz record laid out for 80 ns and a 33.3 MHz record, both of which must fail); row ``ripple_spur_clock`` (125 and 250 MHz at every corner); RIPPLE_PATH_COVER
+     - ``benches/ripple.sp`` (``ripfreq``) and ``meas/sideband.py`` (``ripple_windows``), with ``tests/test_meas.py`` (a 250 MHz record with a known spur, a 10 MHz record laid out for 80 ns and a 33.3 MHz record, both of which must fail); row ``ripple_spur_clock`` (125 and 250 MHz at every corner); ``doc/design_notes.rst``, Supply ripple at other frequencies (the ripple applied to one block's supply at a time at slow, the path and three attempts); ``make ripplesweep`` writes ``doc/ripple_frequency.md``; the plan's -46 dBc is missed at slow with 125 and 250 MHz and stays open in ``signoff/pending`` (``ripple_clock_budget``)
    * - M6
      - No bench starts the whole circuit from a dead supply, so nothing shows that the divider, both CM loops and both clamping loops come up together.
      - medium
@@ -167,17 +167,17 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - A second divide-by-two clocked from the first stage's I output loads I alone, which delays it by about 0.65 ps per fF and costs 14 to 21 degrees of I/Q phase at band 0.
      - high
      - The second stage is clocked through a small buffer on I, with an identical dummy on Q, both switched with the stage.
-     - DIVIDER_COVER
+     - ``cells/awaiq_clockbuf.sp``, used twice in ``cells/awaiq_divider.sp`` (``xclock`` on the I followers, ``xclockdummy`` on the Q followers); row ``divider_quadrature_schematic`` (divider bench at both bands and every corner); planted fault ``tests/faults/no_dummy_clock_buffer.patch``, which that row must catch; row ``image_suppression`` at band 0
    * - B2
      - Turning off the stage that is not selected turns off the first stage at band 1, which clocks the second, and separate selections would take band 1 past 12 mA.
      - high
      - The first stage runs in both bands, the second at half current, and each LO buffer is a steered selection that adds no current.
-     - SELECTION_COVER
+     - ``cells/awaiq_lobuf.sp`` (a straight and a crossed pair for each stage on one load, one tail on), ``cells/awaiq_secondlatch.sp`` (the second stage at 0.12 mA), the first stage running in both bands; row ``supply_current_band1`` at tt
    * - B3
      - The 125 and 250 MHz ripple rows would start at -39.97 dBc at slow, and the selections and a drawn supply grid add coupling.
      - medium
      - The path found by rippling one block's supply at a time and cut before the row is added, toward the plan's -46 dBc.
-     - RIPPLE_PATH_COVER
+     - ``doc/design_notes.rst``, Supply ripple at other frequencies (the ripple applied to one block's supply at a time at slow, the path and three attempts); ``make ripplesweep`` writes ``doc/ripple_frequency.md``; the plan's -46 dBc is missed at slow with 125 and 250 MHz and stays open in ``signoff/pending`` (``ripple_clock_budget``)
    * - B4
      - Parameters from block benches cannot agree with the transistors sample by sample, because the kit draws mismatch in instance order and each netlist draws another part.
      - high

@@ -43,6 +43,14 @@ def source(folder, row, entry):
     return f"model, fitted on the {origin}" if row["figure"].startswith("model.") else origin
 
 
+def farthest(row, values):
+    """The worst value: the smallest or largest against a one-sided limit, the farthest from the middle of a window."""
+    if "min" in row and "max" in row:
+        middle = (row["min"] + row["max"]) / 2
+        return max(values, key=lambda value: abs(value - middle))
+    return worst(values, "min" in row)
+
+
 def table(folders):
     lines = ["| Row | Limit | tt | slow | fast | Source | Run |", "|---|---|---|---|---|---|---|"]
     for folder in folders:
@@ -63,7 +71,7 @@ def body(folder, found):
         cells = []
         for corner in CORNERS:
             values = [float(entry["value"]) for entry in entries if entry["where"].split()[0] == corner]
-            cells.append(f"{worst(values, 'min' in row):.4g}" if values else "")
+            cells.append(f"{farthest(row, values):.4g}" if values else "")
         if row.get("samples") and entries:
             cells[0] += f" (worst of {row['samples']} samples)"
         origin = source(folder, row, entries[0]) if entries else "not built"

@@ -113,6 +113,20 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 | bbip, bbin | in | I baseband, 1.0 V common mode, 200 mV differential peak nominal |
 | bbqp, bbqn | in | Q baseband, as I |
 | rfp, rfn | out | differential RF output across the load |
+| band | in | 1.8 V CMOS, LO at half the clock when low and a quarter when high |
+| lsb | in | 1.8 V CMOS, upper sideband when low, lower when high |
+| enable | in | 1.8 V CMOS, power-down when low |
+
+The mode pins are static levels from the microcontroller's registers, received by two inverters each (awaiq_mode). A change takes effect within 2 us.
+
+| band | lsb | LO | Wanted sideband, 25 MHz tone | Image |
+|---|---|---|---|---|
+| 0 | 0 | clock / 2, 860 to 1000 MHz | LO + 25 MHz (1025 MHz) | 975 MHz |
+| 0 | 1 | clock / 2 | LO - 25 MHz (975 MHz) | 1025 MHz |
+| 1 | 0 | clock / 4, 430 to 500 MHz | LO + 25 MHz (525 MHz) | 475 MHz |
+| 1 | 1 | clock / 4 | LO - 25 MHz (475 MHz) | 525 MHz |
+
+With enable low the bias holds every bias line at the rail that turns its current sources off, its start-up is disabled, and the supply current is leakage alone. When enable rises the start-up fires as it does at power-up. The locked rows of the specification run at band 0, upper sideband, enable high.
 
 ## Benches
 
