@@ -13,8 +13,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from meas.sideband import worst
-from results import source
+from results import farthest, source
 
 
 def rows():
@@ -55,7 +54,7 @@ def main(argv):
               "|---|---|" + "---|" * len(crossings) + "---|"]
     missed, unjudged = [], set()
     for row in chosen:
-        limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        limit = " and ".join(f"{word} {row[key]:g}" for word, key in (("at least", "min"), ("at most", "max")) if key in row)
         cells, origin = [], "no run"
         for crossing in crossings:
             entries = found.get((row["name"], crossing["name"]), [])
@@ -64,7 +63,7 @@ def main(argv):
                 missed.append(f"`{row['name']}` at {crossing['name']}: no value")
                 continue
             origin = source(folder, row, entries[0])
-            value = worst([entry["value"] for entry in entries], "min" in row)
+            value = farthest(row, [float(entry["value"]) for entry in entries])
             if row.get("corners"):
                 cells.append(f"{value:.4g} (not judged)")
                 unjudged.add(f"`{row['name']}` holds at {' and '.join(row['corners'])} only")

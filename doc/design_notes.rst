@@ -404,7 +404,7 @@ Input offset budget
    #. On the schematic only, PMOS sources of 816/1.5 um (2.25 times the area at the same W/L), with the bias diode and the cascode-bias source also at l = 1.5 um so that the ratio holds. The estimate fell 7.2 % to 2.08 mV. On the schematic 16 seeds fit 2.18 mV against 2.38 mV, with -33.73 dBc of carrier at worst against -32.14 dBc (``signoff sim signoff/awaiq.toml ssb --corner tt --schematic --samples 16``). Counter-IM3 on the schematic was -49.01, -49.33 and -48.93 dBc against -49.07, -49.31 and -49.10 dBc, and gmloop 62.0, 64.1 and 61.6 degrees. Not kept, because the drawn core is not redone now, and 2.08 mV still misses.
    #. On the schematic only, the sources of attempt 2 with sinks and mirrors of 1000/0.5 um. The estimate fell 15 % to 1.91 mV. Counter-IM3 on the schematic was -46.81, -47.25 and -47.04 dBc, about 2.1 dB worse. The extracted core reads about 1.2 dB more counter-IM3 than its schematic at tt and fast, so this would land near -45.6 dBc at tt and miss the counter-IM3 budget. Not kept.
 
-   The sink and mirror pairs set the floor. With ideal PMOS sources the estimate would still read about 1.94 mV, and more sink and mirror area puts more gate capacitance on the clamping loop, which costs counter-IM3 at fast faster than it removes offset. The best figure is the present circuit's, 2.24 mV in the estimate and 2.14 and 2.41 mV in the two 100-seed fits. Larger PMOS sources in the drawn core (attempt 2) are the cheapest step toward 2 mV.
+   The sink and mirror pairs set the floor. With ideal PMOS sources the estimate would still read about 1.94 mV, and more sink and mirror area puts more gate capacitance on the clamping loop, which costs counter-IM3 at fast faster than it removes offset. The best figure is the present circuit's, 2.24 mV in the estimate and 2.14 and 2.41 mV in the two 100-seed fits. Larger PMOS sources in the drawn core (attempt 2) are the cheapest step toward 2 mV. The mode circuits put more devices ahead of the branches in the netlist, which moved the draws again, and the 100 seeds of ``make mismatch`` now fit 2.07 mV (``doc/mismatch.md``).
 
 Whole modulator
 ---------------
@@ -627,7 +627,7 @@ Carrier feedthrough with mismatch
    The worst of the 16 mismatch samples gave -26.3 dBc of carrier against -26 dBc. The sink and mirror pairs, at about 16 /V of gm/I, gave most of the offset (see "Transconductor offset"). With standard-Vt sinks and mirrors and larger PMOS sources and input devices the worst sample gives -31.2 dBc. With the divider's followers and the extracted core, the worst of the 16 seeds was -32.99 dBc, and 100 seeds fitted an offset sigma of 2.14 mV per channel. The bias devices added for counter-IM3 moved the draws (see "Counter-IM3 budget at fast"), and the worst of the 16 seeds is now -30.73 dBc (sample 9, ``signoff run signoff/awaiq.toml``). 100 seeds fit 2.38 mV, just over the plan's 2 mV, with -29.24 dBc at worst and no seed past -26 dBc (``make mismatch``, ``doc/mismatch.md``).
 
 Counter-IM3 at fast and at the hot crossings
-   On the extracted core, counter-IM3 was -45.99 dBc at fast, 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc. The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. Part of I_B and of the CMFB and shifter unit now comes from the beta multiplier (see "Counter-IM3 budget at fast" under Branch), and with the lower transconductor bias of "Supply current budget" counter-IM3 reads -47.62, -47.83 and -47.99 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.98 and -42.45 dBc, 2 dB inside the -40 dBc limit and short of the budget (``make crossings``, ``doc/crossings.md``).
+   On the extracted core, counter-IM3 was -45.99 dBc at fast, 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc. The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. Part of I_B and of the CMFB and shifter unit now comes from the beta multiplier (see "Counter-IM3 budget at fast" under Branch), and with the lower transconductor bias of "Supply current budget" counter-IM3 reads -47.62, -47.83 and -47.99 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.98 and -42.45 dBc, 2 dB inside the -40 dBc limit and short of the budget (``make crossings``, ``doc/crossings.md``). With the second divide-by-two and the LO selections in place (see "LO edges in band 0" under Divider) it reads -47.83, -47.89 and -48.41 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast``) and -41.88 and -42.56 dBc at slow_hot and fast_high_rc (``make crossings``).
 
 Drawn core
 ----------

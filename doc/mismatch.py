@@ -22,6 +22,7 @@ SIGNED_OFF = 16
 
 def sample_rows():
     rows = tomllib.loads((ROOT / "signoff/awaiq.limits.toml").read_text())["spec"]
+    rows += tomllib.loads((ROOT / "signoff/awaiq.toml").read_text()).get("spec", [])
     return [row for row in rows if row.get("samples")]
 
 
@@ -29,7 +30,7 @@ def values(folder):
     found = {}
     with open(folder / "spec/values.csv", newline="") as stream:
         for entry in csv.DictReader(stream):
-            match = re.fullmatch(r"\S+ sample (\d+)", entry["where"])
+            match = re.fullmatch(r"\S+(?: \S+=\S+)* sample (\d+)", entry["where"])
             if match:
                 found.setdefault(entry["row"], {})[int(match[1])] = (float(entry["value"]), entry)
     return found

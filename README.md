@@ -1,6 +1,6 @@
 # awaiq
 
-awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two of two source-coupled latches, with source-follower outputs and buffers, turns a 2 GHz clock into quadrature LO. With the band pin high, a second divide-by-two clocked from the first gives a 500 MHz LO, and the lsb pin inverts the Q LO for the lower sideband. Each LO buffer selects its input pair by switching tails, so the selection adds no current. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored, through cascodes on a fixed bias, into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
+awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wireless microcontroller, on SKY130 at 1.8 V. It shares the chip's supply with the CPU and flash, and its main figure is image suppression while digital switching noise rides on that supply. A divide-by-two of two source-coupled latches, with source-follower outputs and buffers, turns a 2 GHz clock into quadrature LO. With the band pin high, a second divide-by-two clocked from the first gives a 500 MHz LO, and the lsb pin inverts the Q LO for the lower sideband. Each LO buffer selects its input pair by switching tails, so the selection adds no current. With the enable pin low, the bias holds every current source off. Each baseband channel drives a current-feedback linearized transconductor whose Vin/R current is mirrored, through cascodes on a fixed bias, into a tail-less Gilbert quad. Both quads sum into one resistive load, so the I and Q products add at the upper sideband (1025 MHz for a 25 MHz tone) and cancel at the image.
 
 ```
  ckp,ckn ──► ckin ──► latch ⇄ latch ──► followers ──► lobuf I ──► lo_i ──┐
@@ -13,7 +13,7 @@ awaiq is a 1 GHz single-sideband quadrature modulator IP for the radio of a wire
  band 1: first stage's I ──► clock buffer ──► latch ⇄ latch (divide by two) ──► followers ──► lobuf I, Q
 ```
 
-Every block is a transistor-level SPICE subcircuit on the SKY130 kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The I branch's transconductor, quad and CMFB (awaiq_branch) form the drawn core, built by one Magic script from the kit's device generators. Its extraction, with every capacitance that Magic finds and the parallel fingers merged, stands for both the I and the Q branch in every whole-circuit bench. The divider, bias and load stay schematic, with junction areas and estimated wire loads.
+Every block is a transistor-level SPICE subcircuit on the SKY130 kit (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po, cap_mim_m3_1). The I branch's transconductor, quad and CMFB (awaiq_branch) form the drawn core, built by one Magic script from the kit's device generators. Its extraction, with every capacitance that Magic finds and the parallel fingers merged, stands for both the I and the Q branch in every whole-circuit bench. The mode receivers, divider, bias and load stay schematic, with junction areas and estimated wire loads.
 
 ![Layout of the drawn core, awaiq_branch](doc/awaiq_branch_layout.png)
 
@@ -63,7 +63,7 @@ The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same
 
 The spectrum above is the output of the ssb bench in the same run, with the extracted core, relative to the wanted sideband at 1025 MHz.
 
-Five longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold), `doc/ripple_frequency.md` (the ripple bench at tt and slow with the ripple from 10 to 250 MHz) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
+Six longer runs are make targets, and each writes its table in `doc/` with the command that made it, misses included: `doc/mode_changes.md` (band 0 to 1, band 1 to 0 and the upper to the lower sideband at tt, 2 us after each change), `doc/crossings.md` (each block's shortest bench at the crossings of the ranges), `doc/mismatch.md` (ssb over 100 fixed seeds), `doc/clock_duty.md` (ssb at tt from 48 % to 52 % of clock duty, with the duty range that the clock source must hold), `doc/ripple_frequency.md` (the ripple bench at tt and slow with the ripple from 10 to 250 MHz) and `doc/headroom_slow.md` (V_DS - V_dsat of every divider and branch device at slow, with 200 mV and 400 mV baseband, on the schematic).
 
 ## Model
 
@@ -82,7 +82,7 @@ GAIN_ERROR and the offsets come out at zero within rounding without mismatch. Th
 
 ## Logic
 
-awaiq has no digital logic. The divider is source-coupled analog logic and is judged by the transistor benches, so no logic bench, reset test or OpenROAD flow applies.
+awaiq has no digital logic. The divider is source-coupled analog logic and is judged by the transistor benches. The mode pins are static levels that drive inverters and analog switches on bias lines, with no clock or state, and every mode is judged by the transistor benches too. So no logic bench, reset test or OpenROAD flow applies.
 
 ## Commands
 
@@ -95,6 +95,7 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make duty` | the clock-duty table in `doc/clock_duty.md` |
+| `make modes` | the band and sideband changes at tt in `doc/mode_changes.md` |
 | `make ripplesweep` | the ripple spur at tt and slow from 10 to 250 MHz of ripple in `doc/ripple_frequency.md` |
 | `make noise` | the output noise estimate with the switches held in `doc/noise.md`, on the extracted core and the schematic, with an ssb run at tt for the conversion gain |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
@@ -132,19 +133,22 @@ With enable low the bias holds every bias line at the rail that turns its curren
 
 | Bench | Circuit | CPU time at tt |
 |---|---|---|
-| ssb | whole modulator with the extracted core, 40 ns settling and a 40 ns coherent window | 7.8 s |
-| ripple | whole modulator with the extracted core, one 220 ns transient with a clean and a rippled window | 22.7 s |
+| ssb | whole modulator with the extracted core, 40 ns settling and a 40 ns coherent window, in the mode that `band` and `lsb` set | 7.8 s |
+| ripple | whole modulator with the extracted core, one transient with a clean and a rippled window, each the shortest run of at least 80 ns that holds whole periods of the tone and of the ripple at `ripfreq` (220 ns in all at 62.5, 125 and 250 MHz) | 22.7 s |
 | cmloop | both branches (extracted core), load and bias, loop broken at the centre tap | 0.23 s |
 | gmloop | one branch (schematic) with load, loop broken at the sink gates in both modes at three inputs | 0.44 s |
 | startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us, and with `wake` set, enable rising that long after the ramp starts | 3.8 s and 0.30 s |
-| powerdown | whole modulator with the extracted core and enable low, 80 ns from an operating point solved in power-down, clock and baseband running | 10.6 s |
+| powerdown | whole modulator with the extracted core and enable low, 80 ns from an operating point solved in power-down, clock and baseband running |
+| powerup | whole modulator with the extracted core: a reference run of the final mode on a steady supply, then vdd ramped from zero in 10 ns and a 40 ns window 2 us later, or with `enable` = 0, enable rising 1 us after the ramp and the window 2 us after that | 10.6 s |
 | biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
 | coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
 | model | command bench: divider, both transconductors with the LO held, the I quad's conversion with supply ripple and one whole-circuit ssb (extracted core), then the model testbench in Verilator and Icarus Verilog | 45.0 s of ngspice, and about 20 s for the Verilator build and both runs |
-| divider, gm | block benches of the LO divider and the transconductor, run by hand | |
+| divider | the LO divider with both quads' switches as its load, a 20 mV supply step after ten LO periods, at `band` 0 and 1 | DIVIDER_CPU |
+| gm | block bench of the transconductor, run by hand | |
+| modechange | the powerup deck on a steady supply with the mode pins changed once at 100 ns, the window 2 us later, run by `make modes` | 398 to 408 s |
 | noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 0.46 s |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The divider, gm, noise and powerdown benches carry no row and are run with `signoff sim signoff/awaiq.toml divider` (or `gm`, `noise` or `powerdown`). The powerdown time is from `signoff sim`. The noise time is from `make noise`.
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The gm, noise and modechange benches carry no row and are run with `signoff sim signoff/awaiq.toml gm` (or `noise`), and by `make noise` and `make modes`. The noise and modechange times are from those targets.
 
 ## Files
 

@@ -72,14 +72,14 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xgm.xpdiode | pfet_01v8 | 1140 | met |
 | xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
-| xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xch | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xsecondcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondn | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xsecondcrossn | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondp | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xsecondcrossn | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xfirstcrossn | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xfirstcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xfirstcrossn | nfet_01v8 | - | off in the window |
@@ -102,13 +102,13 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xslave2.xhn | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufq.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
-| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
@@ -129,16 +129,16 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufq.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
-| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xseconddown | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
-| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xsinkpass | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
@@ -157,8 +157,8 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xcmfb.xloadn | pfet_01v8 | 57 | met |
 | xbranchi.xgm.xmirrorn | nfet_01v8 | 62 | met |
 | xbranchi.xgm.xmirrorp | nfet_01v8 | 62 | met |
-| xbranchi.xgm.xsourcen | pfet_01v8 | 79 | met |
 | xbranchi.xgm.xsourcep | pfet_01v8 | 79 | met |
+| xbranchi.xgm.xsourcen | pfet_01v8 | 79 | met |
 | xbranchi.xgm.xcascoden | nfet_01v8_lvt | 81 | met |
 | xbranchi.xgm.xcascodep | nfet_01v8_lvt | 81 | met |
 | xbranchi.xgm.xsinkp | nfet_01v8 | 84 | met |
@@ -255,12 +255,12 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
-| xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
-| xdivider.xbufi.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xdownfirstupper | nfet_01v8 | - | off in the window |
 | xdivider.xsinkdown | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xtailfirstcross | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xtailfirstcross | nfet_01v8 | - | off in the window |
@@ -277,16 +277,16 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufq.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
-| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xseconddown | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpasssecondupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
-| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xpassfirstupper | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xpassfirst | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
 | xdivider.xsinkpass | nfet_01v8_lvt | - | closed switch, V_DS under 20 mV |
