@@ -12,7 +12,7 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import rows, source
+from results import rows, run_failure, source
 
 COLUMNS = {"image": "image_suppression", "margin": "function", "gain": "conversion_gain"}
 NOMINAL = {"ckswing": 0.2}
@@ -51,17 +51,7 @@ def figures(folder, duties):
 
 def failure(folder, duty):
     runs = [run for run in sorted((folder / "spec/ssb").glob("tt_*")) if swept(folder_parameters(run.name)) == duty]
-    if not runs:
-        return "no run folder"
-    for name in ("post.log", "run.log"):
-        try:
-            text = (runs[0] / name).read_text(errors="replace")
-        except OSError:
-            continue
-        match = re.search(r"(?mi)^.*\berror\b.*$", text)
-        if match:
-            return match[0].strip().replace("|", "/")
-    return "no error in its logs, but no value in spec/values.csv"
+    return run_failure(runs[0] if runs else None)
 
 
 def crossing(low, high, limit):

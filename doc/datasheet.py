@@ -367,7 +367,7 @@ def output_swing(configuration, corner):
 
 def ripple_spectrum(configuration, corner, spur_row):
     path = configuration.folder / "spec/ripple" / corner / "ripple.txt"
-    record = output_record(path, RIPPLE_COLUMNS)
+    record = output_record(path, tuple(RIPPLE_COLUMNS))
     try:
         figures = ripple(record)
         clean, rippled, step = ripple_windows(record)
@@ -679,11 +679,11 @@ def stimulus():
     for name in ("ckswing", "ckcm", "bbamp", "bbcm"):
         if name not in found:
             raise InputError(f"benches/stimulus.sp sets no .param {name}")
-    for name, line in (("clock_ohm", "rckp"), ("baseband_ohm", "rbbip")):
-        match = re.search(rf"(?mi)^{line}\s+\S+\s+\S+\s+({NUMBER})\s*$", text)
+    for name, line in (("clock_ohm", "rckp"), ("baseband_ohm", "rbbip"), ("pin_ohm", "rband")):
+        match = re.search(rf"(?mi)^{line}\s+\S+\s+\S+\s+({NUMBER})(k?)\s*$", text)
         if not match:
             raise InputError(f"benches/stimulus.sp has no resistor {line}")
-        found[name] = float(match.group(1))
+        found[name] = float(match.group(1)) * (1e3 if match.group(2) else 1)
     return found
 
 
@@ -799,6 +799,12 @@ def description(sheet):
         "Both quads sum into one resistive load of 2 kOhm with 200 fF on each output, so the I and Q products add at the upper sideband and cancel at the image. "
         "Each quad has its own continuous-time common-mode feedback from the load's centre tap, and a beta-multiplier bias with start-up feeds every block.",
         "",
+        "Three static pins set the mode. With band high a second divide-by-two, clocked from the first stage's I output through a buffer with an identical dummy on Q, "
+        "gives a LO of a quarter of the clock. With lsb high the Q LO buffer selects its crossed pairs, so the lower sideband is wanted. "
+        "Each LO buffer steers one load from a straight and a crossed pair of each stage and turns on only the selected pair's tail, so the selection adds no current. "
+        "With enable low the bias holds every bias line at the rail that turns its current sources off and disables its start-up. "
+        "The rows of the specification hold at band 0, upper sideband, with enable high, and the other modes are judged against the same limits.",
+        "",
         "::",
         "",
     ]
@@ -806,7 +812,7 @@ def description(sheet):
     text += [
         "Every block is a transistor-level SPICE subcircuit on the SKY130 PDK (nfet_01v8, nfet_01v8_lvt, pfet_01v8, res_high_po and cap_mim_m3_1). "
         "The I branch's transconductor, quad and common-mode feedback form the drawn core (awaiq_branch), whose extraction stands for both branches in every whole-circuit testbench. "
-        "The divider, bias and load are simulated as schematics with junction areas and estimated wire loads.",
+        "The mode receivers, divider, bias and load are simulated as schematics with junction areas and estimated wire loads.",
         "",
     ]
     text += heading("Frequency plan")
@@ -819,6 +825,12 @@ def description(sheet):
         ["Carrier", f"{LO / 1e6:g}"],
         ["Counter-IM3", f"{(LO - 3 * TONE) / 1e6:g}"],
     ], [30, 20])
+    text += [
+        f"At band 1 the LO is {LO / 2e6:g} MHz, the wanted sideband {(LO / 2 + TONE) / 1e6:g} MHz, the image {(LO / 2 - TONE) / 1e6:g} MHz "
+        f"and the counter-IM3 tone {(LO / 2 - 3 * TONE) / 1e6:g} MHz, and spurs are sought from {LO / 4e6:g} to {3 * LO / 4e6:g} MHz. "
+        "In the lower sideband the wanted tone and the image change places, and the counter-IM3 tone lies at the LO plus three times the tone.",
+        "",
+    ]
     return text
 
 
@@ -839,6 +851,8 @@ def ports_text(sheet):
               + f" with {bench['bbamp'] * 1e3:g} mV baseband")
     levels = {"vdd": f"{typical:g} V typical, {min(supplies):g} to {max(supplies):g} V", "vss": "0 V", "ckp, ckn": clock,
               "bbip, bbin": baseband, "bbqp, bbqn": baseband, "rfp, rfn": output}
+    pin = f"0 V or vdd, static, {bench['pin_ohm']:g} Ohm in the testbenches"
+    levels.update({"band": pin, "lsb": pin, "enable": pin})
     rows = []
     for cells in sheet.ports:
         if cells[0] not in levels:

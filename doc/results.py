@@ -43,6 +43,21 @@ def source(folder, row, entry):
     return f"model, fitted on the {origin}" if row["figure"].startswith("model.") else origin
 
 
+def run_failure(run):
+    """The first error line of a run folder's logs, for a point that has no value."""
+    if run is None:
+        return "no run folder"
+    for name in ("post.log", "run.log"):
+        try:
+            text = (run / name).read_text(errors="replace")
+        except OSError:
+            continue
+        match = re.search(r"(?mi)^.*\berror\b.*$", text)
+        if match:
+            return match[0].strip().replace("|", "/")
+    return "no error in its logs, but no value in spec/values.csv"
+
+
 def farthest(row, values):
     """The worst value: the smallest or largest against a one-sided limit, the farthest from the middle of a window."""
     if "min" in row and "max" in row:

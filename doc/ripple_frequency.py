@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-from results import source
+from results import run_failure, source
 
 ROW = "ripple_spur"
 FIGURES = ("spur_dbc", "spur_mhz")
@@ -105,20 +105,6 @@ def figures(run, entry):
     return found
 
 
-def failure(run):
-    if run is None:
-        return "no run folder"
-    for name in ("post.log", "run.log"):
-        try:
-            text = (run / name).read_text(errors="replace")
-        except OSError:
-            continue
-        match = re.search(r"(?mi)^.*\berror\b.*$", text)
-        if match:
-            return match[0].strip().replace("|", "/")
-    return "no error in its logs, but no value in spec/values.csv"
-
-
 def sweep(folder, frequencies, corners):
     """Figures of every point, a failure reason for each point without a value, and the netlists simulated."""
     found = entries(folder, frequencies, corners)
@@ -128,7 +114,7 @@ def sweep(folder, frequencies, corners):
             run = run_folder(folder, corner, hertz)
             entry = found.get((corner, hertz))
             if entry is None:
-                failed[corner, hertz] = failure(run)
+                failed[corner, hertz] = run_failure(run)
                 continue
             if run is None:
                 raise InputError(f"missing input: no run folder for {entry['where']} under {folder / 'spec/ripple'}")

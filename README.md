@@ -26,36 +26,55 @@ Two configurations judge the design. `signoff/awaiq.toml` (kind models) holds ev
 <!-- results: written by doc/results.py -->
 | Row | Limit | tt | slow | fast | Source | Run |
 |---|---|---|---|---|---|---|
-| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.62 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.62 | 47.83 | 47.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 1.063 | 0.1192 | 1.264 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 89.51 | 89.84 | 86.23 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 35.91 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 99.58 | 99.62 | 102.4 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -66.22 | -67.39 | -65.52 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -30.73 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -47.62 | -47.83 | -47.99 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.6 | -47.74 | -54.74 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function_typical`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function`, wanted sideband over every other tone from 0.5 to 1.5 GHz, whole circuit | at least 20 dB | 47.83 | 47.89 | 48.41 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `conversion_gain`, baseband to wanted sideband, differential | at least -3 dB | 1.03 | 0.1792 | 1.159 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression`, wanted over image, ideal-quadrature baseband | at least 28 dB | 85.71 | 88.06 | 84.92 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch`, wanted over image, worst of the mismatch run | at least 28 dB | 35.37 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_ripple`, wanted over image while the supply ripple is on | at least 28 dB | 105.2 | 96.52 | 94.88 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough`, carrier relative to the wanted sideband | at most -26 dBc | -65.74 | -66.63 | -65.59 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough_mismatch`, carrier relative to the wanted sideband, worst of the mismatch run | at most -26 dBc | -31.38 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `counter_im3`, tone at carrier minus 75 MHz, relative to the wanted sideband | at most -40 dBc | -47.83 | -47.89 | -48.41 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `ripple_spur`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -51.24 | -48.71 | -51.85 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
 | `supply_current`, mean vdd current over the window of a transient | at most 12 mA | 9.664 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB | 0.007895 | 0.008811 | 0.07355 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_gain_agreement`, magnitude of model gain minus transistor gain at the same corner | at most 0.5 dB | 0.007263 | 0.01009 | 0.09019 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
 | `cm_loop_stability`, phase margin of the common-mode loop of both quads | at least 45 deg | 62.37 | 61.44 | 64.8 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
 | `gm_loop_stability`, phase margin of the transconductor's clamping loop | at least 45 deg | 61.78 | 63.24 | 61.47 | schematic | `signoff run signoff/awaiq.toml` |
 | `bias_loop_stability`, phase margin of the bias reference loop that forces a source-gate voltage across R | at least 45 deg | 79.84 | 78.72 | 79.06 | schematic | `signoff run signoff/awaiq.toml` |
-| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3428 | 0.5879 | 0.2079 | schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_stretch` | at least 35 dB | 89.51 | 89.84 | 86.23 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_mismatch_stretch` | at least 35 dB | 35.91 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `bias_startup`, from vdd at 90 % to bias current within 2 % of final, starting from zero | at most 5 us | 0.3433 | 0.5895 | 0.2083 | schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_stretch` | at least 35 dB | 85.71 | 88.06 | 84.92 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch_stretch` | at least 35 dB | 35.37 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
 | `input_p1db`, input 1 dB compression, differential peak, from the model | at least 400 mV | 800 | 800 | 800 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 47.82 | 47.7 | 50.08 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 85.82 | 83.11 | 85.58 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `image_suppression_clock_duty`, wanted over image, clock duty at 49 % and 51 % | at least 28 dB | 40.73 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_conversion_gain`, baseband to wanted sideband from the model, 200 mV differential peak | at least -3 dB | 1.071 | 0.1281 | 1.19 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_image_suppression`, wanted over image from the model | at least 28 dB | 99.31 | 97.27 | 120.4 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_ripple_spur`, largest spur from the model with 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -53.91 | -51.9 | -56.28 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
-| `model_simulators_agree`, largest difference between the Verilator and Icarus runs of the model testbench | at most 0.001 dB | 5.684e-14 | 1.279e-13 | 3.837e-13 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function_clock_upper`, wanted sideband over every other tone from 0.5 to 1.5 GHz, clock at 400 mV peak-to-peak on each line | at least 20 dB | 48.08 | 47.84 | 50.47 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_clock_upper`, wanted over image, clock at 400 mV peak-to-peak on each line | at least 28 dB | 83.65 | 81.49 | 84.41 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_clock_duty`, wanted over image, clock duty at 49 % and 51 % | at least 28 dB | 40.71 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function_band1`, wanted sideband over every other tone from 250 to 750 MHz, band 1 | at least 20 dB | 46.99 | 47.22 | 47.05 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `conversion_gain_band1`, baseband to wanted sideband at 525 MHz, band 1 | at least -3 dB | 3.818 | 3.713 | 3.259 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_band1`, wanted over image, band 1 | at least 28 dB | 55.04 | 57.1 | 55.55 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch_band1`, wanted over image, worst of the mismatch run, band 1 | at least 28 dB | 31.36 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `carrier_feedthrough_mismatch_band1`, carrier relative to the wanted sideband, worst of the mismatch run, band 1 | at most -26 dBc | -31.46 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `counter_im3_band1`, tone at carrier minus 75 MHz, relative to the wanted sideband, band 1 | at most -40 dBc | -46.99 | -47.22 | -47.05 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `ripple_spur_band1`, largest output spur from 250 to 750 MHz caused by 20 mV, 62.5 MHz square ripple on vdd, band 1 | at most -40 dBc | -49.87 | -47.48 | -50.21 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `supply_current_band1`, mean vdd current over the window of a transient, band 1 | at most 12 mA | 10.09 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `function_lsb`, wanted lower sideband over every other tone from 0.5 to 1.5 GHz | at least 20 dB | 44.12 | 44.04 | 47.28 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_lsb`, wanted lower sideband over its image | at least 28 dB | 85.28 | 82.91 | 86.96 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `image_suppression_mismatch_lsb`, wanted lower sideband over its image, worst of the mismatch run | at least 28 dB | 36.28 (worst of 16 samples) |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `divider_quadrature_schematic`, lag of the Q LO behind the I LO from the divider bench, both bands | at least 89 deg and at most 91 deg | 90.06 | 90.13 | 89.87 | schematic | `signoff run signoff/awaiq.toml` |
+| `power_down_current`, mean vdd current with enable low | at most 2 uA | 0.01487 |  |  | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `power_down_current_corners`, mean vdd current with enable low, printed at every corner | at most 2 uA | 0.01487 | 0.000359 | 2.013 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `ripple_spur_clock`, largest output spur from 0.5 to 1.5 GHz caused by 20 mV square ripple on vdd at 125 and 250 MHz | at most -40 dBc | -44.8 | -41.25 | -49.59 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `powerup`, wanted sideband 2 us after a 10 ns supply ramp from zero, against the same mode on a steady supply | at least -1 dB and at most 1 dB | -0.007143 | 0.04551 | -0.01402 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `powerup_image`, wanted over image 2 us after a 10 ns supply ramp from zero | at least 28 dB | 87.11 | 72.3 | 92.15 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `wakeup`, wanted sideband 2 us after enable rises, 1 us after the supply ramp, against a steady supply | at least -1 dB and at most 1 dB | -0.008136 | 0.04813 | -0.01561 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `wakeup_image`, wanted over image 2 us after enable rises, 1 us after the supply ramp | at least 28 dB | 85.78 | 71.17 | 91.19 | extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_conversion_gain`, baseband to wanted sideband from the model, 200 mV differential peak | at least -3 dB | 1.037 | 0.1893 | 1.069 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_image_suppression`, wanted over image from the model | at least 28 dB | 120.4 | 93.29 | 97.27 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_ripple_spur`, largest spur from the model with 20 mV, 62.5 MHz square ripple on vdd | at most -40 dBc | -56.39 | -53.46 | -56.81 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
+| `model_simulators_agree`, largest difference between the Verilator and Icarus runs of the model testbench | at most 0.001 dB | 3.553e-14 | 6.395e-14 | 2.842e-13 | model, fitted on the extracted core, other blocks schematic | `signoff run signoff/awaiq.toml` |
 | `core_gm_loop_stability`, phase margin of the transconductor's clamping loop in the extracted core | at least 45 deg | 62.73 | 63.47 | 62.47 | extracted core | `signoff run signoff/awaiq_branch.toml` |
 <!-- end of results -->
 
-In the last `signoff run`, both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are four plan budgets that three recorded attempts each did not reach: the output capacitance, counter-IM3 at the two hot crossings, the input offset sigma and the ripple spur with 125 and 250 MHz of ripple. `doc/design_notes.rst` gives the attempts and the analysis of each.
+In the last `signoff run` (the `.ci/run` of this version), both `signoff/awaiq.toml` and `signoff/awaiq_branch.toml` end SIGNOFF PASS, with every planted fault caught. The rows `function_clock_upper` and `image_suppression_clock_upper` are the project's own and run the clock at 400 mV peak-to-peak on each line. The project's row `image_suppression_clock_duty` runs ssb at tt with the clock duty (`ckduty`, the share of the period during which ckp is above ckn) at 49 % and 51 %. The mode rows are the project's own, with the specification's limits: the rows ending in `_band1` run at band 1, those ending in `_lsb` in the lower sideband, `divider_quadrature_schematic` runs the divider bench in both bands with the second stage and the selections in place, and `power_down_current` runs with enable low. `power_down_current_corners` prints the power-down current at every corner and gates nothing, and reads 2.01 uA at fast, where the sink gates inside the drawn core float up on leakage (`doc/design_notes.rst`, Sink gates floating in power-down). `ripple_spur_clock` holds the specification's -40 dBc with the ripple at 125 and 250 MHz, and `powerup` and `wakeup` (with their `_image` rows) take the wanted sideband and the image 2 us after a 10 ns supply ramp from zero, and 2 us after enable rises, against the same mode on a steady supply in the same run. The power-up and wake-up runs rely on ngspice leaving the divider's symmetric state on its own numerical noise, because its devices are silent in a transient (`doc/design_notes.rst`, Whole-circuit wake-up). The rows whose figures start with `model.` come from the real-number model (see Model below), and those named `model_*` are the project's own. The open items, printed from `signoff/pending` at the end of every test run, are four plan budgets that three recorded attempts each did not reach (the output capacitance, counter-IM3 at the two hot crossings, the input offset sigma and the ripple spur with 125 and 250 MHz of ripple) and the three blocks not drawn yet (the divider, the bias and the whole modulator). `doc/design_notes.rst` gives the attempts and the analysis of each budget.
 
 The datasheet, `doc/datasheet.rst`, is written by `make datasheet` from the same runs, with its curves (spectrum, compression, image against I/Q error and against clock duty, ripple spur) and an output noise estimate.
 
@@ -71,14 +90,14 @@ Six longer runs are make targets, and each writes its table in `doc/` with the c
 
 | Parameter | Block bench | tt | slow | fast |
 |---|---|---|---|---|
-| GM (mS) | transconductors with the LO held, AC at 25 MHz | 1.308 | 1.193 | 1.456 |
-| ZC (Ohm) | current injected into the I quad, wanted sideband at 1025 MHz | 431.3 | 423.9 | 394.1 |
-| C3 (1/V^2) | transconductor's gain against amplitude at 25 MHz, plus the conversion's third-order term | 0.076 | 0.121 | -0.018 |
-| PHASE_ERROR_DEG | divider bench, Q lag less 90 degrees | -0.0012 | -0.0016 | 0.0001 |
-| AM (%/V) | sidebands of 10 mV, 62.5 MHz supply ripple at the output | 14.0 | 9.1 | 21.3 |
-| PM (mrad/V) | as AM | 284 | 389 | 114 |
+| GM (mS) | transconductors with the LO held, AC at 25 MHz | 1.308 | 1.193 | 1.453 |
+| ZC (Ohm) | current injected into the I quad, wanted sideband at 1025 MHz | 429.7 | 426.9 | 389.5 |
+| C3 (1/V^2) | transconductor's gain against amplitude at 25 MHz, plus the conversion's third-order term | 0.071 | 0.121 | -0.032 |
+| PHASE_ERROR_DEG | divider bench, Q lag less 90 degrees | -0.0001 | -0.0025 | -0.0016 |
+| AM (%/V) | sidebands of 10 mV, 62.5 MHz supply ripple at the output | 10.9 | 8.7 | 17.8 |
+| PM (mrad/V) | as AM | 211 | 322 | 140 |
 
-GAIN_ERROR and the offsets come out at zero within rounding without mismatch. The model's gain agrees with the transistor ssb to 0.008, 0.009 and 0.074 dB at tt, slow and fast, and Verilator and Icarus agree to 4e-13 dB. The model holds the gain, image and ripple figures. Its cubic is fitted up to 400 mV and does not compress by 1 dB within the 800 mV sweep, so `input_p1db` reads at least 800 mV. The transconductor's third harmonic at the tone is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 (-62 dBc at tt) reads well below the transistor figure and the row `counter_im3` stays on the transistors. The LO's own edge delay gives only 27 mrad/V of PM at tt, so PM is taken at the output. The planted fault `tests/faults/q_gm_bias_finger.patch` draws the Q transconductor's bias sink as one finger, and the model's image suppression falls to 14.7 to 16.6 dB over the corners through the gain error that it reads. All figures here are from `signoff run signoff/awaiq.toml`.
+GAIN_ERROR and the offsets come out at zero within rounding without mismatch. The model runs at band 0 and the upper sideband. Its gain agrees with the transistor ssb to 0.007, 0.010 and 0.090 dB at tt, slow and fast, and Verilator and Icarus agree to 3e-13 dB. The model holds the gain, image and ripple figures. Its cubic is fitted up to 400 mV and does not compress by 1 dB within the 800 mV sweep, so `input_p1db` reads at least 800 mV. The transconductor's third harmonic at the tone is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 (-63 dBc at tt) reads well below the transistor figure and the row `counter_im3` stays on the transistors. The LO's own edge delay gives only 38 mrad/V of PM at tt, so PM is taken at the output. The planted fault `tests/faults/q_gm_bias_finger.patch` draws the Q transconductor's bias sink as one finger, and the model's image suppression falls to 14.6 to 16.6 dB over the corners through the gain error that it reads. All figures here are from `signoff run signoff/awaiq.toml`.
 
 ## Logic
 
@@ -133,22 +152,22 @@ With enable low the bias holds every bias line at the rail that turns its curren
 
 | Bench | Circuit | CPU time at tt |
 |---|---|---|
-| ssb | whole modulator with the extracted core, 40 ns settling and a 40 ns coherent window, in the mode that `band` and `lsb` set | 7.8 s |
-| ripple | whole modulator with the extracted core, one transient with a clean and a rippled window, each the shortest run of at least 80 ns that holds whole periods of the tone and of the ripple at `ripfreq` (220 ns in all at 62.5, 125 and 250 MHz) | 22.7 s |
-| cmloop | both branches (extracted core), load and bias, loop broken at the centre tap | 0.23 s |
-| gmloop | one branch (schematic) with load, loop broken at the sink gates in both modes at three inputs | 0.44 s |
-| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us, and with `wake` set, enable rising that long after the ramp starts | 3.8 s and 0.30 s |
-| powerdown | whole modulator with the extracted core and enable low, 80 ns from an operating point solved in power-down, clock and baseband running |
-| powerup | whole modulator with the extracted core: a reference run of the final mode on a steady supply, then vdd ramped from zero in 10 ns and a 40 ns window 2 us later, or with `enable` = 0, enable rising 1 us after the ramp and the window 2 us after that | 10.6 s |
-| biasloop | bias with its loads, reference loop broken at the gate line | 0.03 s |
-| coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.65 s |
-| model | command bench: divider, both transconductors with the LO held, the I quad's conversion with supply ripple and one whole-circuit ssb (extracted core), then the model testbench in Verilator and Icarus Verilog | 45.0 s of ngspice, and about 20 s for the Verilator build and both runs |
-| divider | the LO divider with both quads' switches as its load, a 20 mV supply step after ten LO periods, at `band` 0 and 1 | DIVIDER_CPU |
+| ssb | whole modulator with the extracted core, 40 ns settling and a 40 ns coherent window, in the mode that `band` and `lsb` set | 16.2 s (16.3 s at band 1, 17.1 s in the lower sideband) |
+| ripple | whole modulator with the extracted core, one transient with a clean and a rippled window, each the shortest run of at least 80 ns that holds whole periods of the tone and of the ripple at `ripfreq` (220 ns in all at 62.5, 125 and 250 MHz) | 39.7 to 41.0 s |
+| cmloop | both branches (extracted core), load and bias, loop broken at the centre tap | 0.29 s |
+| gmloop | one branch (schematic) with load, loop broken at the sink gates in both modes at three inputs | 0.66 s |
+| startup | bias with its loads, vdd ramped from zero in 10 ns and 100 us, and with `wake` set, enable rising that long after the ramp starts | 3.4 s and 0.49 s |
+| powerdown | whole modulator with the extracted core and enable low, 80 ns from an operating point solved in power-down, clock and baseband running | 16.2 s |
+| powerup | whole modulator with the extracted core: a reference run of the final mode on a steady supply, then vdd ramped from zero in 10 ns and a 40 ns window 2 us later, or with `enable` = 0, enable rising 1 us after the ramp and the window 2 us after that | 353 s, and 494 s with `enable` = 0 |
+| biasloop | bias with its loads, reference loop broken at the gate line | 0.04 s |
+| coregm | the extracted core with bias and load, clamping loop opened between the level shifters and the sink and mirror gates | 0.69 s |
+| model | command bench: divider, both transconductors with the LO held, the I quad's conversion with supply ripple and one whole-circuit ssb (extracted core), then the model testbench in Verilator and Icarus Verilog | 63.1 s of ngspice, and about 20 s for the Verilator build and both runs |
+| divider | the LO divider with both quads' switches as its load, a 20 mV supply step after ten LO periods, at `band` 0 and 1 | 12.7 s and 18.3 s |
 | gm | block bench of the transconductor, run by hand | |
 | modechange | the powerup deck on a steady supply with the mode pins changed once at 100 ns, the window 2 us later, run by `make modes` | 398 to 408 s |
-| noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 0.46 s |
+| noise | whole modulator with the extracted core, LO lines held, .noise from 1 MHz to 2 GHz, run by `make noise` | 1.04 s |
 
-The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `make test` took 6 minutes 15 seconds of wall time on 8 cores, layout included, most of it in the model bench and its planted fault at three corners each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The gm, noise and modechange benches carry no row and are run with `signoff sim signoff/awaiq.toml gm` (or `noise`), and by `make noise` and `make modes`. The noise and modechange times are from those targets.
+The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signoff run` above, with up to eight runs sharing the machine's eight cores. Loading the kit's models adds about 15 s of wall time to each run. `.ci/run` took 19 minutes 35 seconds of wall time on 8 cores on a clean clone, layout included, most of it in the power-up and wake-up runs at three corners and the three mismatch runs of 16 samples each. biasloop, coregm and model are command benches. For biasloop and coregm, `benches/openloop.py` moves every MOSFET gate on the loop's net to a net of its own in the bench's netlist, leaving the net's other loads on the driving side, and runs the deck with double injection. The gm, noise and modechange benches carry no row and are run with `signoff sim signoff/awaiq.toml gm` (or `noise`), and by `make noise` and `make modes`. The noise and modechange times are from those targets.
 
 ## Files
 
@@ -160,5 +179,5 @@ The times are ngspice's own analysis time (`cpu_s`, from `rusage`) in the `signo
 | `meas/` | sideband, image, carrier, CIM3 and spur extraction from transient records, and the headroom table |
 | `signoff/` | the two configurations, the locked limits, the crossing corners (`signoff/crossings/`, run only by `make crossings`) and the pending list |
 | `model/` | the real-number model of the complex envelope, its testbench and the runner that builds it in Verilator and Icarus Verilog |
-| `tests/` | tests of the measurement code, the finger merge, the model, the datasheet generator and the ripple-frequency table, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
-| `doc/` | the datasheet, design review table, design notes, headroom, crossing, mismatch and clock-duty tables, the noise estimate, plots and their generators |
+| `tests/` | tests of the measurement code, the finger merge, the model, the datasheet generator and the ripple-frequency and mode-change tables, their inputs in `tests/cases/`, and planted faults in `tests/faults/` |
+| `doc/` | the datasheet, design review table, design notes, headroom, crossing, mismatch, clock-duty, ripple-frequency and mode-change tables, the noise estimate, plots and their generators |
