@@ -46,7 +46,7 @@ Supply current of long transients
    The 20 ms settling run first read a steady -0.50 uA of supply current, which was trapezoidal ringing on the large capacitors with 10 us steps, alternating in sign from step to step. ``option method=gear`` removes it.
 
 Whole-circuit wake-up
-   Copies of the ssb runs with ``enable`` rising at 20 ns and a 2.1 us transient (extracted core, the other blocks schematic) put the wanted sideband of a 40 ns window within 1 dB of its final level about 1.0 us after the edge at fast and 1.5 us at tt and slow, with the image above 49 dB from then on. The bias takes 0.3 to 0.6 us of that. The divider's latch bias then charges through its 95 kOhm and 1.8 pF filter, and the latches stay at their symmetric point, with no LO, until between 0.6 and 0.8 us at fast and between 1.2 and 1.5 us at slow. ngspice leaves that point only on numerical noise, so the onset in these runs is not a dependable figure, and a wake-up bench needs a small asymmetry to start the latches.
+   Copies of the ssb runs with ``enable`` rising at 20 ns and a 2.1 us transient (extracted core, the other blocks schematic) put the wanted sideband of a 40 ns window within 1 dB of its final level about 1.0 us after the edge at fast and 1.5 us at tt and slow, with the image above 49 dB from then on. The bias takes 0.3 to 0.6 us of that. The divider's latch bias then charges through its 95 kOhm and 1.8 pF filter, and the latches stay at their symmetric point, with no LO, until between 0.6 and 0.8 us at fast and between 1.2 and 1.5 us at slow. ngspice leaves that point only on numerical noise, so the onset in these runs is not a dependable figure. ``benches/powerup.sp`` adds no asymmetry of its own, because no bench source reaches the latch nodes differentially, and its rows hold with the window 2 us after the event: the wanted sideband within 0.05 dB of the steady run and the image at least 71 dB at tt, slow and fast, and within 0.16 dB and 71 dB at the four crossings (``signoff run signoff/awaiq.toml`` and ``make crossings``, extracted core, other blocks schematic). A part's own noise and mismatch start the latches sooner than the simulator's residue does.
 
 Model check in copied decks
    A copy of the slow powerdown run, run in ngspice outside ``signoff sim``, stopped with "Pclm = -0.00102272 is not positive" on the 0.42/20 um start-up pull-up. ``signoff sim`` runs with its own ``.spiceinit``, which sets ``ng_nomodcheck`` and ``ngbehavior=hsa``, so copied decks need that file (``build/RUN/spice/.spiceinit``) beside them. Without it the tt operating point also differs slightly (sink gates at 0.246 V against 0.254 V).
