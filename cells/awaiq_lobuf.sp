@@ -60,6 +60,7 @@ xpasssecondupper secondband lsboff secondbias vss sky130_fd_pr__nfet_01v8_lvt w=
 xpasssecondlower secondband lsbon secondcrossbias vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * pull-downs, either switch holds a deselected tail off
+* minimum size, since they carry no current and only load the tail gates
 xdownfirstband firstbias bandon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownfirstupper firstbias lsbon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdownfirstcrossband firstcrossbias bandon vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

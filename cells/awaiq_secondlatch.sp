@@ -11,6 +11,7 @@ xdp qn dp track vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6
 xdn qp dn track vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
 * hold pair
+* same devices as the track pair, so both halves of the cycle load qp and qn alike
 xhp qn qp hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 xhn qp qn hold vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd=6.58 ps=13.2
 
@@ -23,6 +24,7 @@ xch hold ckh tail vss sky130_fd_pr__nfet_01v8 w=6 l=0.15 nf=2 ad=0.87 as=1.74 pd
 xtail tail nbias vss vss sky130_fd_pr__nfet_01v8 w=24 l=0.5 nf=6 ad=3.48 as=4.64 pd=25.7 ps=34.3
 
 * source followers
+* a third of the first stage's width, for the 30 uA sink and the small lo pair gates they drive
 xfollowp vdd qp outp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 xfollown vdd qn outn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=2 ad=1.16 as=0.58 pd=9.16 ps=4.58
 
