@@ -1,17 +1,22 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CORNER ?= tt
+BAND ?= 0
+LSB ?= 0
 PYTHON ?= python3
 JOBS ?= 4
-SHORTEST := ssb startup cmloop gmloop biasloop powerup
+SHORTEST := ssb startup cmloop gmloop biasloop powerup ripple
 CROSSINGS := slow_hot,fast_low_supply,slow_low_rc,fast_high_rc
 DUTIES := 0.48,0.485,0.49,0.495,0.5,0.505,0.51,0.515,0.52
 RIPPLES := 10e6,31.25e6,62.5e6,125e6,250e6
 
-.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty ripplesweep noise modes layout clean
+.PHONY: ssb test meas signoff cases plots results datasheet headroom crossings mismatch duty ripplesweep noise modes compression layout clean
 
-# main job: the whole modulator at one corner
+# main job: one transient of the whole modulator at one corner, in the mode that BAND and LSB set
 ssb:
-	signoff sim signoff/awaiq.toml ssb --corner $(CORNER)
+	rm -rf build/ssb
+	signoff sim signoff/awaiq.toml ssb --corner $(CORNER) --samples 0 --at band=$(BAND) --at lsb=$(LSB) --at ckswing=0.2 --at ckduty=0.5 -j 1 --out build/ssb
+	$(PYTHON) -m meas.spectrum build/ssb/spec/ssb/$(CORNER)_*/ssb.txt build/ssb/spectrum.txt
+	@echo "spectrum relative to the wanted sideband: build/ssb/spectrum.txt"
 
 test: meas signoff
 
@@ -71,18 +76,36 @@ ripplesweep:
 	$(PYTHON) doc/ripple_frequency.py build/ripplesweep "signoff sim signoff/awaiq.toml ripple --corner tt,slow --samples 0 --at ripfreq=$(RIPPLES)" $(RIPPLES) tt,slow > doc/ripple_frequency.md.new
 	mv doc/ripple_frequency.md.new doc/ripple_frequency.md
 
-# mode changes at tt on a steady supply, 2 us before the window; failing cases are recorded, not fatal
+# mode changes at tt on a steady supply, 2 us before the window, and power-up on two mismatch samples
+# failing cases are recorded, not fatal; the runs share JOBS processes
 MODECHANGE := signoff sim signoff/awaiq.toml modechange --corner tt --samples 0 --at ramp=0 --at tchange=100e-9
-BAND_UP := --at band=0 --at bandafter=1
-BAND_DOWN := --at band=1 --at bandafter=0
-SIDEBAND := --at lsb=0 --at lsbafter=1
+MODE_CASES := band_0_to_1 band_1_to_0 upper_to_lower lower_to_upper band1_upper_to_lower band1_lower_to_upper
+CHANGE_band_0_to_1 := --at band=0 --at bandafter=1
+CHANGE_band_1_to_0 := --at band=1 --at bandafter=0
+CHANGE_upper_to_lower := --at lsb=0 --at lsbafter=1
+CHANGE_lower_to_upper := --at lsb=1 --at lsbafter=0
+CHANGE_band1_upper_to_lower := --at band=1 --at lsb=0 --at lsbafter=1
+CHANGE_band1_lower_to_upper := --at band=1 --at lsb=1 --at lsbafter=0
+POWERUP_SAMPLES := signoff sim signoff/awaiq.toml powerup --corner tt --samples 2 --at enable=1 --at ramp=10e-9
 modes:
-	-$(MODECHANGE) $(BAND_UP) -j 1 --out build/modes/band_0_to_1 & \
-	$(MODECHANGE) $(BAND_DOWN) -j 1 --out build/modes/band_1_to_0 & \
-	$(MODECHANGE) $(SIDEBAND) -j 1 --out build/modes/upper_to_lower & wait
-	$(PYTHON) doc/mode_changes.py build/modes "band_0_to_1=$(MODECHANGE) $(BAND_UP)" "band_1_to_0=$(MODECHANGE) $(BAND_DOWN)" \
-	  "upper_to_lower=$(MODECHANGE) $(SIDEBAND)" > doc/mode_changes.md.new
+	rm -rf build/modes
+	-printf '%s\n' $(MODE_CASES) | xargs -P $(JOBS) -I CASE $(MAKE) --no-print-directory modechange-CASE
+	-$(POWERUP_SAMPLES) -j $(JOBS) --out build/modes/powerup_samples
+	$(PYTHON) doc/mode_changes.py build/modes $(foreach case,$(MODE_CASES),"$(case)=$(MODECHANGE) $(CHANGE_$(case))") \
+	  "powerup_samples=$(POWERUP_SAMPLES)" > doc/mode_changes.md.new
 	mv doc/mode_changes.md.new doc/mode_changes.md
+
+modechange-%:
+	$(MODECHANGE) $(CHANGE_$*) -j 1 --out build/modes/$*
+
+# gain, image and counter-IM3 against baseband amplitude at tt, slow and fast on transistors
+# failing points are recorded, not fatal
+AMPLITUDES := 0.1,0.2,0.3,0.4,0.5,0.6,0.7,0.8,0.9,1.0
+COMPRESSION := signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at bbamp=$(AMPLITUDES) --at band=0 --at lsb=0 --at ckswing=0.2 --at ckduty=0.5
+compression:
+	-$(COMPRESSION) -j $(JOBS) --out build/compression
+	$(PYTHON) doc/compression.py build/compression "$(COMPRESSION)" $(AMPLITUDES) tt,slow,fast > doc/compression.md.new
+	mv doc/compression.md.new doc/compression.md
 
 # output noise at tt with the switches held, on the extracted core and, for device names, the schematic
 # the ssb run gives the conversion gain that scales the running estimate

@@ -2,8 +2,13 @@ awaiq power-up and wake-up bench
 .include stimulus.sp
 
 * the supply ramps from zero in 10 ns, enable high unless the run sets enable = 0
-* any pin that changes does so 1 us after the ramp, and the window opens 2 us after the last event
-.param ramp=10n enableafter=1 tchange={ramp+1u}
+* with ramp = 0 the run starts from the operating point of the first mode, so a wake-up starts
+* from the settled power-down state
+* any pin that changes does so 1 us after the ramp, or at 10 ns without one, and the window
+* opens 2 us after the last event
+.param ramp=10n enableafter=1 tchange={ramp > 0 ? ramp+1u : 10n}
+.param maxstep=10p
+.csparam maxstep={maxstep}
 .param changes={(band != bandafter) || (lsb != lsbafter) || (enable != enableafter) ? 1 : 0}
 .param opening={(changes > 0 ? tchange : ramp) + 2u}
 .csparam ramp={ramp}
@@ -17,6 +22,11 @@ awaiq power-up and wake-up bench
 .csparam opening={opening}
 
 vsup vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp+1p} {vdd})
+
+* time steps of up to maxstep while the circuit settles, then at most 10 ps from 1 ns before the window
+* a pulse on a node of its own puts a breakpoint every 10 ps there, as the reference run's step limit does
+vfinestep finestep 0 pulse(0 1m {opening-1n} 10p 10p 0 20p)
+rfinestep finestep 0 1k
 
 .control
 set num_threads=1
@@ -52,7 +62,7 @@ alterparam enable = $&start_enable
 reset
 let tstop = window + 40n
 let tkeep = window - 1n
-tran 2p $&tstop $&tkeep 10p
+tran 2p $&tstop $&tkeep $&maxstep
 let out = v(rfp) - v(rfn)
 let bbi = v(bbip) - v(bbin)
 let idd = -i(vsup)

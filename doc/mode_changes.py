@@ -3,6 +3,8 @@
 FOLDER holds one --out folder for each CASE, each a `signoff sim signoff/awaiq.toml modechange`
 run at tt whose pins change once on a steady supply. A case without a run, or whose run printed
 no figures, is listed as failed. The figures are those of meas.powerup, 2 us after the change.
+The case powerup_samples is a `signoff sim signoff/awaiq.toml powerup` run of mismatch samples at tt,
+each ramped from a dead supply, and is tabled with one line per sample.
 """
 
 import re
@@ -15,7 +17,12 @@ CASES = {
     "band_0_to_1": "band 0 to band 1",
     "band_1_to_0": "band 1 to band 0",
     "upper_to_lower": "upper to lower sideband, band 0",
+    "lower_to_upper": "lower to upper sideband, band 0",
+    "band1_upper_to_lower": "upper to lower sideband, band 1",
+    "band1_lower_to_upper": "lower to upper sideband, band 1",
 }
+SAMPLES = "powerup_samples"
+FEWEST_SAMPLES = 2
 GAIN_LIMIT_DB = 1.0
 IMAGE_LIMIT_DB = 28.0
 
@@ -29,7 +36,23 @@ def figures(folder):
     runs = sorted((folder / "spec/modechange").glob("tt*"))
     if len(runs) != 1:
         raise RunError(f"{folder / 'spec/modechange'} holds {len(runs)} tt runs, not one")
-    log = runs[0] / "post.log"
+    return printed(runs[0]), runs[0].name
+
+
+def samples(folder):
+    """The figures of each mismatch sample of a powerup run at tt, by sample number."""
+    found = {}
+    for run in (folder / "spec/powerup").glob("tt*"):
+        match = re.search(r"_sample_(\d+)$", run.name)
+        if match:
+            found[int(match[1])] = printed(run)
+    if len(found) < FEWEST_SAMPLES:
+        raise RunError(f"{folder / 'spec/powerup'} holds {len(found)} sample runs, fewer than {FEWEST_SAMPLES}")
+    return dict(sorted(found.items()))
+
+
+def printed(run):
+    log = run / "post.log"
     try:
         text = log.read_text(errors="replace")
     except OSError as error:
@@ -38,7 +61,11 @@ def figures(folder):
     missing = [name for name in FIGURES if name not in found]
     if missing:
         raise RunError(f"{log} lacks {', '.join(missing)}")
-    return {name: float(found[name]) for name in FIGURES}, runs[0].name
+    return {name: float(found[name]) for name in FIGURES}
+
+
+def met(found):
+    return abs(found["gain_change_db"]) <= GAIN_LIMIT_DB and found["image_rejection_db"] >= IMAGE_LIMIT_DB
 
 
 def main(argv):
@@ -47,8 +74,9 @@ def main(argv):
         return 2
     folder = Path(argv[1])
     commands = dict(argument.split("=", 1) for argument in argv[2:])
+    sampled = commands.pop(SAMPLES, None)
     unknown = set(commands) - set(CASES)
-    if unknown or not commands:
+    if unknown or not (commands or sampled is not None):
         print(f"error: unknown cases {', '.join(sorted(unknown))}; known are {', '.join(CASES)}", file=sys.stderr)
         return 2
     lines = [
@@ -70,13 +98,33 @@ def main(argv):
             failed.append(f"{CASES[case]}: {error}")
             lines.append(f"| {CASES[case]} | no run | | | | | no |")
             continue
-        met = abs(found["gain_change_db"]) <= GAIN_LIMIT_DB and found["image_rejection_db"] >= IMAGE_LIMIT_DB
-        if not met:
+        if not met(found):
             missed.append(CASES[case])
         lines.append(f"| {CASES[case]} | {found['reference_gain_db']:.3f} | {found['gain_db']:.3f} | {found['gain_change_db']:.3f} | "
-                     f"{found['image_rejection_db']:.2f} | {found['wanted_margin_db']:.2f} | {'yes' if met else 'no'} |")
+                     f"{found['image_rejection_db']:.2f} | {found['wanted_margin_db']:.2f} | {'yes' if met(found) else 'no'} |")
+    if sampled is not None:
+        lines += [
+            "",
+            "Power-up on mismatch samples at tt: each sample is ramped from a dead supply in 10 ns and measured 2 us later, "
+            "against the same sample on a steady supply in the same run. Its own mismatch, not only the simulator's residue, "
+            "moves the divider off its symmetric state.",
+            "",
+            "| Sample | Reference gain (dB) | Gain after the ramp (dB) | Difference (dB) | Image suppression (dB) | Wanted over every other tone (dB) | Met |",
+            "|---|---|---|---|---|---|---|",
+        ]
+        try:
+            for number, found in samples(folder / SAMPLES).items():
+                if not met(found):
+                    missed.append(f"power-up, sample {number}")
+                lines.append(f"| {number} | {found['reference_gain_db']:.3f} | {found['gain_db']:.3f} | {found['gain_change_db']:.3f} | "
+                             f"{found['image_rejection_db']:.2f} | {found['wanted_margin_db']:.2f} | {'yes' if met(found) else 'no'} |")
+        except RunError as error:
+            failed.append(f"power-up on mismatch samples: {error}")
+            lines.append("| no run | | | | | | no |")
     lines += ["", "Commands:", ""]
     lines += [f"- {CASES[case]}: `{command}`" for case, command in commands.items()]
+    if sampled is not None:
+        lines.append(f"- power-up on mismatch samples: `{sampled}`")
     lines += ["", f"Missed: {', '.join(missed)}." if missed else "Missed: none."]
     if failed:
         lines += ["", "Runs that failed or printed no figures:"] + [f"- {entry}" for entry in failed]

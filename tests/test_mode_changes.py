@@ -26,3 +26,20 @@ def test_missing_figure_and_missing_run_are_listed(capsys):
 
 def test_unknown_case_is_refused():
     assert mode_changes.main(["mode_changes.py", str(CASES), "sideways=c"]) == 2
+
+
+def test_power_up_samples_are_tabled_and_a_miss_is_listed(capsys):
+    assert mode_changes.main(["mode_changes.py", str(CASES), "band_0_to_1=a", "powerup_samples=b"]) == 0
+    text = capsys.readouterr().out
+    assert "| 1 | 1.030 | 1.010 | -0.020 | 41.70 | 41.70 | yes |" in text
+    assert "| 2 | 1.030 | -0.470 | -1.500 | 22.40 | 22.40 | no |" in text
+    assert "Missed: power-up, sample 2." in text
+    assert "- power-up on mismatch samples: `b`" in text
+
+
+def test_a_single_power_up_sample_is_not_enough(tmp_path, capsys):
+    (tmp_path / "powerup_samples").symlink_to(CASES / "powerup_one_sample")
+    assert mode_changes.main(["mode_changes.py", str(tmp_path), "powerup_samples=c"]) == 0
+    text = capsys.readouterr().out
+    assert "holds 1 sample runs, fewer than 2" in text
+    assert "| no run | | | | | | no |" in text
