@@ -398,10 +398,14 @@ def draw_spectrum(spectra, path):
     save(canvas, path)
 
 
-def draw_compression(curves, points, limit, cim3_limit, transconductor, path):
+def draw_compression(curves, points, limit, cim3_limit, transconductor, swept, path):
     canvas, (gain, cim3) = new_figure(2)
     for corner, curve in curves.items():
         colour = COLOURS.get(corner)
+        if corner in swept:
+            amplitudes, levels, harmonics = swept[corner].T
+            gain.plot(amplitudes, levels, ".-", color=colour, linewidth=0.6, markersize=5)
+            cim3.plot(amplitudes, harmonics, ".-", color=colour, linewidth=0.6, markersize=5)
         gain.plot(curve["amplitude_mv"], curve["gain_db"], color=colour, label=corner)
         cim3.plot(curve["amplitude_mv"], curve["cim3_dbc"], color=colour, label=corner)
         amplitudes, levels, harmonics, whole = transconductor[corner]
@@ -546,6 +550,38 @@ def netlist_named(text):
     if "schematic" in lowered:
         return "schematic"
     return None
+
+
+def compression_sweep(path):
+    """Transistor sweep of doc/compression.md: command, source, the point of each corner and each corner's curve."""
+    text = need(path).read_text()
+    command, source = first_command(text, path), netlist_named(prose(text))
+    if source is None:
+        raise InputError(f"{shown(path)} does not say which netlist it ran")
+    tables = markdown_tables(text)
+    summary = [rows for header, rows in tables if header[:2] == ["Corner", "Input 1 dB compression (mV)"]]
+    if len(summary) != 1:
+        raise InputError(f"{shown(path)} has no single table of compression points")
+    points = {}
+    for cells in summary[0]:
+        match = re.fullmatch(rf"(beyond )?({NUMBER})", cells[1])
+        if not match:
+            raise InputError(f"{shown(path)} gives no compression point at {cells[0]}: {cells[1]}")
+        points[cells[0]] = (float(match.group(2)), bool(match.group(1)))
+    curves = {}
+    for corner in points:
+        section = re.search(rf"(?ms)^## {re.escape(corner)}\n(.*?)(?=^## |\Z)", text)
+        found = markdown_tables(section.group(1)) if section else []
+        if not found:
+            raise InputError(f"{shown(path)} has no sweep table for {corner}")
+        header, rows = found[0]
+        names = [cell.lower() for cell in header]
+        try:
+            columns = [names.index(name) for name in ("amplitude (mv)", "gain (db)", "counter-im3 (dbc)")]
+            curves[corner] = np.array([[float(row[column]) for column in columns] for row in rows if re.fullmatch(NUMBER, row[1])])
+        except ValueError:
+            raise InputError(f"{shown(path)}: the sweep table for {corner} lacks a column or a number") from None
+    return command, source, points, curves
 
 
 def clock_duty(path):
@@ -778,6 +814,7 @@ def gather(arguments):
     sheet.transistors = [(corner, image[corner], logs[corner]["iq_phase_error_deg"]) for corner in corners]
 
     # documents of the longer runs
+    sheet.sweep = compression_sweep(Path(arguments.compression))
     sheet.duty = clock_duty(Path(arguments.duty))
     sheet.noise = noise(Path(arguments.noise))
     sheet.layout_picture = need(ROOT / "doc/awaiq_branch_layout.png")
@@ -905,12 +942,19 @@ def plots_text(sheet):
                          f"{bench['bbamp'] * 1e3:g} mV baseband, from the ssb testbench of ``{main.command}`` ({sheet.ssb_source}).")
 
     row = sheet.p1db_row
+    command, source, swept, _ = sheet.sweep
+    measured = ", ".join((f"beyond {swept[corner][0]:.4g}" if swept[corner][1] else f"{swept[corner][0]:.4g}") + f" mV at {corner}"
+                         for corner in corners if corner in swept)
     points = ", ".join((f"at least {sheet.p1db[corner]:.4g}" if sheet.beyond[corner] else f"{sheet.p1db[corner]:.4g}") + f" mV at {corner}" for corner in corners)
     text += heading("Compression")
     text += [
-        f"The input 1 dB compression point (row ``{row['name']}``) is {points} of differential peak baseband, "
-        f"against the stretch target of {limit_text(row)} mV. "
-        "A point at the end of the sweep means that the gain has not fallen 1 dB within the sweep.",
+        f"The input 1 dB compression point is {measured} of differential peak baseband, "
+        f"from whole-circuit ssb runs over the amplitude ({source}, ``{command}``, run by ``make compression``), "
+        f"against the stretch target of {limit_text(row)} mV. These transistor figures are the datasheet's.",
+        "",
+        f"The model's figure (row ``{row['name']}``) is {points}, and it is not yet true: its cubic is fitted up to 400 mV "
+        "and does not compress by 1 dB within its sweep, while the transistors compress as the dots show. "
+        "A point at the end of the model's sweep means that its gain has not fallen 1 dB within the sweep.",
         "",
         "The model's third-order term is fitted to the transconductor's gain against amplitude at the 25 MHz tone up to 400 mV, "
         "and the crosses are that transconductor's own gain and third harmonic on transistors, from the same bench. "
@@ -922,7 +966,8 @@ def plots_text(sheet):
     text += figure_block("datasheet_compression.png",
                          f"Gain and counter-IM3 against baseband amplitude at {listed}, with the 1 dB compression points, "
                          f"from the {sheet.model_source} (lines), the transconductor alone on transistors (crosses) "
-                         f"and the whole circuit on transistors at 200 mV (squares), in ``{main.command}``.")
+                         f"and the whole circuit on transistors at 200 mV (squares), in ``{main.command}``, "
+                         f"and the whole circuit's amplitude sweep on transistors (dots, {source}, ``make compression``).")
 
     (low, low_label), (high, high_label) = sheet.limits
     text += heading("Image suppression against I/Q error")
@@ -984,7 +1029,8 @@ def draw(sheet, out):
     out.mkdir(parents=True, exist_ok=True)
     draw_spectrum(sheet.spectra, out / "datasheet_spectrum.png")
     points = {corner: (sheet.p1db[corner], sheet.beyond[corner]) for corner in sheet.corners}
-    draw_compression(sheet.curves, points, sheet.p1db_row["min"], sheet.cim3_row.get("max"), sheet.transconductor, out / "datasheet_compression.png")
+    draw_compression(sheet.curves, points, sheet.p1db_row["min"], sheet.cim3_row.get("max"), sheet.transconductor, sheet.sweep[3],
+                     out / "datasheet_compression.png")
     draw_image(sheet.image_grid, sheet.image_phase, sheet.transistors, sheet.limits, out / "datasheet_image.png")
     draw_duty(sheet.duty[0], sheet.limits, out / "datasheet_duty.png")
     bins, dbc, _ = sheet.ripple
@@ -1076,6 +1122,7 @@ def main(argv):
     parser = argparse.ArgumentParser(description="Writes doc/datasheet.rst and its plots from the last signoff runs.")
     parser.add_argument("--build", default=str(ROOT / "build/signoff"), help="folder of the signoff runs")
     parser.add_argument("--duty", default=str(ROOT / "doc/clock_duty.md"), help="clock duty table written by make duty")
+    parser.add_argument("--compression", default=str(ROOT / "doc/compression.md"), help="amplitude sweep written by make compression")
     parser.add_argument("--noise", default=str(ROOT / "doc/noise.md"), help="noise estimate written by make noise")
     parser.add_argument("--out", default=str(ROOT / "doc"), help="folder for datasheet.rst and its plots")
     arguments = parser.parse_args(argv[1:])

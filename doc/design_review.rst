@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3, and a review of the first transistor circuit, with its runs, gave C1 to C7. A review of the drawn core and the model, with runs, gave M1 to M8, and a reading of the plan for the modes, the model's new terms and the drawn IP gave B1 to B5. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
+The plan was reviewed before any design by reviewers who had only the specification and the plan. They worked concrete cases by hand and reported the faults below, and the plan was changed as each fix says. A second reading of the plan gave the cases R1 to R3, and a review of the first transistor circuit, with its runs, gave C1 to C7. A review of the drawn core and the model, with runs, gave M1 to M8, and a reading of the plan for the modes, the model's new terms and the drawn IP gave B1 to B5. A review of the landed modes, with runs that the design was never tuned on, gave E1 to E7. The last column names the file or run that covers each row now. A row that says "not covered yet" has no test or run behind it.
 
 .. list-table::
    :header-rows: 1

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "doc"))
-from datasheet import InputError, clock_duty, duty_range, noise
+from datasheet import InputError, clock_duty, compression_sweep, duty_range, noise
 
 CASES = Path(__file__).parent / "cases" / "datasheet"
 NOISE = [41.2, 38.7, 36.5, 54.8]
@@ -62,3 +62,27 @@ def test_missing_documents_fail(tmp_path):
         clock_duty(tmp_path / "clock_duty.md")
     with pytest.raises(InputError, match="missing input"):
         noise(tmp_path / "noise.md")
+
+
+
+def swept_document(tmp_path, capsys, corners):
+    """A compression document written by doc/compression.py from the sweep records in tests/cases."""
+    import compression
+    command = f"signoff sim signoff/awaiq.toml ssb --corner {corners} --at bbamp=0.1,0.2,0.3"
+    assert compression.main(["compression.py", str(CASES.parent / "compression"), command, "0.1,0.2,0.3", corners]) == 0
+    path = tmp_path / "compression.md"
+    path.write_text(capsys.readouterr().out)
+    return path
+
+
+def test_compression_sweep_points_and_curves(tmp_path, capsys):
+    command, source, points, curves = compression_sweep(swept_document(tmp_path, capsys, "tt"))
+    assert command.startswith("signoff sim signoff/awaiq.toml ssb")
+    assert source.startswith("extracted core")
+    assert points == {"tt": (250.0, False)}
+    assert curves["tt"].tolist() == [[100, 1.0, -50.0], [200, 0.5, -44.0], [300, -0.5, -36.0]]
+
+
+def test_compression_sweep_with_a_gap_fails(tmp_path, capsys):
+    with pytest.raises(InputError, match="no compression point at slow"):
+        compression_sweep(swept_document(tmp_path, capsys, "tt,slow"))
