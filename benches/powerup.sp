@@ -7,7 +7,8 @@ awaiq power-up and wake-up bench
 * any pin that changes does so 1 us after the ramp, or at 10 ns without one, and the window
 * opens 2 us after the last event
 .param ramp=10n enableafter=1 tchange={ramp > 0 ? ramp+1u : 10n}
-.param maxstep=40p
+* 15 ps steps leave the window's figures within 0.01 dB of 10 ps steps, and 20 ps do not
+.param maxstep=15p
 .csparam maxstep={maxstep}
 .param changes={(band != bandafter) || (lsb != lsbafter) || (enable != enableafter) ? 1 : 0}
 .param opening={(changes > 0 ? tchange : ramp) + 2u}
@@ -22,11 +23,6 @@ awaiq power-up and wake-up bench
 .csparam opening={opening}
 
 vsup vdd 0 pwl(0 {ramp > 0 ? 0 : vdd} {ramp+1p} {vdd})
-
-* time steps of up to maxstep while the circuit settles, then at most 10 ps from 1 ns before the window
-* a pulse on a node of its own puts a breakpoint every 10 ps there, as the reference run's step limit does
-vfinestep finestep 0 pulse(0 1m {opening-1n} 10p 10p 1f 20p)
-rfinestep finestep 0 1k
 
 .control
 set num_threads=1
