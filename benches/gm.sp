@@ -24,7 +24,7 @@ vsrcp srcp 0 {vdd-1.15}
 vsrcn srcn 0 {vdd-1.15}
 
 * loop closed as in awaiq_branch, sink gates joined to the level shifters
-xgm vddgm 0 inp inn srcp srcn gatep gaten gatep gaten ibp_gmi ibn_cmi awaiq_gm
+xgm vddgm 0 inp inn srcp srcn gatep gaten gatep gaten ibp_gmi ibn_cmi 0 awaiq_gm
 
 * copy of the degeneration halves, to read R at the corner
 xsensehalfp rsense rmid 0 sky130_fd_pr__res_high_po w=2.85 l=1.6

@@ -8,8 +8,6 @@ vsup vdd 0 {vdd}
 set num_threads=1
 
 * The run starts from the operating point solved with enable low, which is the settled state.
-* Entering power-down from the running state, the branches' sink gates float up on leakage
-* for about 30 ms at fast and more than 0.3 s at tt, and the current rises with them.
 * The window is one baseband period, after the clock coupling has settled.
 save i(vsup)
 tran 2p 80n 0 10p

@@ -1,5 +1,5 @@
 * awaiq_gm: current-feedback linearized transconductor
-.subckt awaiq_gm vdd vss inp inn srcp srcn gatep gaten shiftp shiftn ibp ibn
+.subckt awaiq_gm vdd vss inp inn srcp srcn gatep gaten shiftp shiftn ibp ibn enoff
 
 * pmos bias diode
 * same length as the sources, 50 uA gives 0.7 mA at 14.7 times the width
@@ -24,8 +24,8 @@ xdegenn clampn mid vss sky130_fd_pr__res_high_po w=5.73 l=4.42
 * level shifters
 * short lvt keeps the input drain low enough for the pmos source at 1.62 V
 * 240 um at 90 uA, so the follower carries most of the sink gate current at the same v_gs
-xshiftp vdd drainp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
-xshiftn vdd drainn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xshiftp supplyp drainp shiftp vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
+xshiftn supplyn drainn shiftn vss sky130_fd_pr__nfet_01v8_lvt w=240 l=0.15 nf=16 ad=34.8 as=39.15 pd=244.64 ps=275.22
 * 90 uA, nine units of the cmfb bias diode
 * the follower carries the sink gate current, so less of it is taken from the input device
 xshiftsinkp shiftp ibn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
@@ -62,4 +62,18 @@ xcbreplica cascbias cascbias cbfoot vss sky130_fd_pr__nfet_01v8_lvt w=30 l=0.25 
 xcbres cbfoot vss vss sky130_fd_pr__res_high_po w=1.41 l=12.68
 * 0.8 pF holds the cascode gates against the kick from the common-source nodes
 xcbcap cascbias vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+
+* power-down switches
+* every gate line of the transconductor is held at vss: the sink and mirror gates, the
+* follower gates and the cascode gates
+* 1 um wide, because narrower holds short enoff to vss in the drawn core
+xoffgatep gatep enoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffgaten gaten enoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffdrainp drainp enoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffdrainn drainn enoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoffcascode cascbias enoff vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the lvt followers leak about 1 uA each at fast with their gates at vss, so their supply is cut too
+* 20 um drops 16 mV at slow, well inside the followers' headroom
+xheaderp supplyp enoff vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
+xheadern supplyn enoff vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=3.625 pd=22.32 ps=27.9
 .ends awaiq_gm

@@ -14,8 +14,8 @@ set devices {
     inputp         nfet_01v8_lvt 35.5  0.71  8   xgm_drainp           inp                  xgm_clampp
     inputn         nfet_01v8_lvt 35.5  0.71  8   xgm_drainn           inn                  xgm_clampn
     inputdummy     nfet_01v8_lvt 35.5  0.71  2   vss                  vss                  vss
-    shiftp         nfet_01v8_lvt 15    0.15  16  vdd                  xgm_drainp           gatep
-    shiftn         nfet_01v8_lvt 15    0.15  16  vdd                  xgm_drainn           gaten
+    shiftp         nfet_01v8_lvt 15    0.15  16  xgm_supplyp          xgm_drainp           gatep
+    shiftn         nfet_01v8_lvt 15    0.15  16  xgm_supplyn          xgm_drainn           gaten
     switchpp       nfet_01v8_lvt 4     0.15  4   outp                 lop                  srcp
     switchpn       nfet_01v8_lvt 4     0.15  4   outn                 lon                  srcp
     switchnp       nfet_01v8_lvt 4     0.15  4   outp                 lon                  srcn
@@ -42,6 +42,16 @@ set devices {
     push           pfet_01v8     6     0.2   1   xcmfb_loadgate       xcmfb_sensedrain     vdd
 }
 
+# power-down switches
+lappend devices \
+    offgatep       nfet_01v8     1     0.5   1   gatep                enoff                vss \
+    offgaten       nfet_01v8     1     0.5   1   gaten                enoff                vss \
+    offdrainp      nfet_01v8     1     0.5   1   xgm_drainp           enoff                vss \
+    offdrainn      nfet_01v8     1     0.5   1   xgm_drainn           enoff                vss \
+    offcascode     nfet_01v8     1     0.5   1   xgm_cascbias         enoff                vss \
+    headerp        pfet_01v8     5     0.15  4   xgm_supplyp          enoff                vdd \
+    headern        pfet_01v8     5     0.15  4   xgm_supplyn          enoff                vdd
+
 # resistors from left to right (width, length, bottom and top ends)
 # the kit draws high-po bodies in fixed widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um)
 set resistors {
@@ -66,6 +76,10 @@ set capacitors {
 set left_spines  {srcp xgm_mirrorp xgm_clampp xgm_drainp gatep xgm_cascbias xgm_cbfoot vdd vss}
 set right_spines {srcn xgm_mirrorn xgm_clampn xgm_drainn gaten vdd vss}
 set ports {vdd vss inp inn lop lon outp outn ctap vcm ibp ibn}
+
+# the power-down line runs the height of the core, from the headers to the holds
+lappend right_spines enoff
+lappend ports enoff
 
 # tracks of the outputs lie next to their rows, to keep their columns short
 set near_nets {outp outn}
@@ -607,6 +621,10 @@ set rows [dict create \
     cmfb {{shiftsinkp 9} {replicap 2} {sense 2} {tail 3} {ndiode 1} {tail 3} {reference 2} {replican 2} {shiftsinkn 9}}]
 set facing_down {sinks_lower quad_bottom loads cmfb}
 
+# power-down headers at the ends of the sources row, the holds at the ends of the cmfb row
+dict set rows sources [concat {{headerp 4}} [dict get $rows sources] {{headern 4}}]
+dict set rows cmfb [concat {{offcascode 1} {offdrainp 1} {offgatep 1}} [dict get $rows cmfb] {{offgaten 1} {offdrainn 1}}]
+
 load awaiq_branch_tiles
 box values 0 0 0 0
 
@@ -652,6 +670,10 @@ set strap(outn) [unit_x [dict get $plans quad_top] [dict get $placed quad_top] s
 set strap(xcmfb_loadgate) 0.0
 set strap(xcmfb_sensedrain) [unit_x [dict get $plans cmfb] $cmfb_x sense]
 set strap(xcmfb_referencedrain) [unit_x [dict get $plans cmfb] $cmfb_x reference]
+
+# follower supplies from their headers up to the input row
+set strap(xgm_supplyp) [unit_x [dict get $plans sources] [dict get $placed sources] headerp]
+set strap(xgm_supplyn) [unit_x [dict get $plans sources] [dict get $placed sources] headern]
 
 # bands, bottom to top, each with its extent for the capacitors beside it
 set y 0.0
