@@ -32,8 +32,17 @@ rbbqn bbqnsource bbqn 100
 vband bandsource 0 pwl(0 {pinstart*band*vdd} {ramp+1p} {band*vdd} {tchange} {band*vdd} {tchange+1n} {bandafter*vdd})
 vlsb lsbsource 0 pwl(0 {pinstart*lsb*vdd} {ramp+1p} {lsb*vdd} {tchange} {lsb*vdd} {tchange+1n} {lsbafter*vdd})
 venable enablesource 0 pwl(0 {pinstart*enable*vdd} {ramp+1p} {enable*vdd} {tchange} {enable*vdd} {tchange+1n} {enableafter*vdd})
-rband bandsource band 1k
-rlsb lsbsource lsb 1k
-renable enablesource enable 1k
+rband bandsource band {pinr}
+rlsb lsbsource lsb {pinr}
+renable enablesource enable {pinr}
+
+* pinsopen = 1 leaves the pins undriven, each leaking to a rail at vdd through 1 GOhm
+* the leak has its own source, so the supply current stays the modulator's
+.param pinsopen=0
+.param pinr={pinsopen ? 1e15 : 1k} leakr={pinsopen ? 1e9 : 1e15}
+vleak leak 0 {vdd}
+rbandleak leak band {leakr}
+rlsbleak leak lsb {leakr}
+renableleak leak enable {leakr}
 
 xdut vdd 0 ckp ckn bbip bbin bbqp bbqn rfp rfn band lsb enable awaiq
