@@ -22,31 +22,116 @@ Comparisons in ngspice control blocks
    ngspice reads ``>`` inside ``let`` as an output redirect and stops with "ambiguous output redirect". The benches use ``gt`` and ``lt``.
 
 Power-down
-   With ``enable`` low, ``enoff`` drives small NMOS switches that hold ``nbias``, the reference loop's gate line, the kick node and the NMOS-gate outputs (``ibn_div``, ``ibn_cmi``, ``ibn_cmq``) at vss, and ``enon`` drives PMOS switches that hold ``pbias``, ``pgate`` and the PMOS-gate outputs (``ibp_gmi``, ``ibp_gmq``) at vdd. Every tail and source in the divider, the transconductors, the level shifters and the CMFB is then off. ``vcm`` rises to vdd through its resistors, which leaves the CMFB reference pair on a dead tail. No switch is in series with a running current, and every bias current at the live operating point of the start-up bench moves by less than 0.001 %. When ``enable`` rises, the switches let go and the kick fires as it does at power-up.
+   With ``enable`` low, ``enoff`` drives small NMOS switches that hold ``nbias``, the reference loop's gate line, the kick node and the NMOS-gate outputs (``ibn_div``, ``ibn_cmi``, ``ibn_cmq``) at vss, and ``enon`` drives PMOS switches that hold ``pbias``, ``pgate`` and the PMOS-gate outputs (``ibp_gmi``, ``ibp_gmq``) at vdd. Inside each transconductor ``enoff`` holds the sink and mirror gates, the follower gates (``drainp``, ``drainn``) and the cascode bias at vss, and turns off the two PMOS headers that supply the level-shift followers. Every tail and source in the divider, the transconductors, the level shifters and the CMFB is then off. ``vcm`` rises to vdd through its resistors, which leaves the CMFB reference pair on a dead tail. The headers are the only switches in series with a running current. Every bias current at the live operating point of the start-up bench moves by less than 0.001 %. When ``enable`` rises, the switches let go and the kick fires as it does at power-up.
 
-   The figures come from ``signoff sim signoff/awaiq.toml powerdown --corner tt,slow,fast`` (extracted core, the other blocks schematic) and ``signoff sim signoff/awaiq.toml startup --corner tt,slow,fast --at ramp=10n,100u --at wake=120u`` (bias bench). The wake-up time runs from the mid level of the enable edge to every bias output within 2 % of its live value, with either ramp.
+   The figures come from ``signoff sim signoff/awaiq.toml powerdown --corner tt,slow,fast --samples 0`` (extracted core, the other blocks schematic), the same with ``--at pinsopen=1``, which leaves the three mode pins undriven with 1 GOhm from each to a rail at vdd, and ``signoff sim signoff/awaiq.toml startup --corner tt,slow,fast --samples 0 --at ramp=10n,100u --at wake=120u`` (bias bench). The wake-up time runs from the mid level of the enable edge to every bias output within 2 % of its live value, with either ramp.
 
-   ========================================  ===========  ===========  ===========
-   Figure                                    tt           slow         fast
-   ========================================  ===========  ===========  ===========
-   Supply current, power-down (``idd_ua``)   0.0156 uA    0.00025 uA   2.17 uA
-   Bias wake-up (``wake_us``)                0.39 us      0.65 us      0.24 us
-   ========================================  ===========  ===========  ===========
+   ===========================================  ===========  ===========  ===========
+   Figure                                       tt           slow         fast
+   ===========================================  ===========  ===========  ===========
+   Supply current, power-down (``idd_ua``)      0.0026 uA    0.00022 uA   0.430 uA
+   Supply current, pins open (``idd_ua``)       0.0026 uA    0.00022 uA   0.430 uA
+   Bias wake-up (``wake_us``), 10 ns ramp       0.387 us     0.648 us     0.240 us
+   Bias wake-up (``wake_us``), 100 us ramp      0.385 us     0.645 us     0.235 us
+   ===========================================  ===========  ===========  ===========
 
 Start-up pull-up in power-down
    The start-up's pull-up (w = 0.42 um, l = 20 um) had its gate on vss, so in power-down its sub-uA current ran through the switch that holds the kick node. In a copy of the powerdown run at tt with that gate put back on vss, the whole circuit drew 0.56 uA against 0.0156 uA. The gate now sits on ``enoff``, which keeps the pull-up as it was while enabled.
 
 Sink gates floating in power-down
-   The sink and mirror gates of each transconductor (``gatep``, ``gaten``) are held in power-down only by the level-shift sinks, whose gate line ``ibn`` is at vss. The lvt level-shift followers leak more than those standard-Vt sinks, so the gates float up to 0.25 V at tt, 0.36 V at fast and 0.10 V at slow. At that level the CMFB's replica devices conduct from vdd through the load-gate diode, 6.4 nA per branch at tt and 0.97 uA at fast, which is most of the power-down current (device currents at the operating point of a copy of the powerdown run). The sinks, mirrors and cascodes stay off, because the PMOS sources and the cascode bias are off. The drawn core is not changed for this, since the plan's 2 uA at tt is met a hundred times over. A copy of the fast run with ``ibn_cmi`` and ``ibn_cmq`` forced to 0.2 V pulls the gates down to 0.22 V and draws 0.33 uA, so a power-down level slightly above vss on that line would cut the fast figure, at the cost of a reference for that level.
+   The sink and mirror gates of each transconductor (``gatep``, ``gaten``) were held in power-down only by the level-shift sinks, whose gate line ``ibn`` is at vss. The lvt level-shift followers leak more than those standard-Vt sinks, so the gates floated up to 0.25 V at tt, 0.36 V at fast and 0.10 V at slow, and the CMFB's replica devices conducted from vdd through the load-gate diode. The powerdown bench read 0.0149, 0.00036 and 2.01 uA at tt, slow and fast (``signoff sim signoff/awaiq.toml powerdown --corner tt,slow,fast --samples 0``, extracted core, other blocks schematic).
+
+   #. An NMOS switch from each gate to vss, gate on ``enoff``, alone. On the schematic (the same command with ``--schematic``) the current rose to 0.018, 1.68 and 4.04 uA. With the gates at vss the followers conduct straight into the switches, about 1 uA each at fast with their own gates at vss (device currents at the operating point of a copy of the fast run). At slow the follower gates float with the input drains and sat at 0.38 V, because the sinks no longer pull the input drains down.
+   #. The same switches, plus a PMOS header (pfet_01v8, 20/0.15 um, gate on ``enoff``) in series with each follower's drain. Schematic operating points of copies of the powerdown runs read 2.6 nA, 0.27 nA and 0.43 uA, of which 0.1 uA per header at fast is the headers' own leakage. The follower gates still floated, at 0.38 V at slow.
+   #. Kept: attempt 2 with the follower gates and the cascode bias held at vss as well, so every gate line of the transconductor sits at the rail that turns its devices off. The holds are nfet_01v8 at 1/0.5 um. At 0.42 um width the drawn holds shorted ``enoff`` to vss in Magic's extraction, so both the schematic and the layout use 1 um. In the running state each header drops 16 mV at slow, 13 to 19 mV over the baseband period (copy of ``signoff sim signoff/awaiq.toml gm --corner slow``, schematic). The figures are in the table of the Power-down entry.
+
+   The holds sit at the ends of the CMFB row and the headers at the ends of the PMOS source row, with ``enoff`` on a spine in the right channel and each follower supply on a strap from its header to the input row. ``signoff run signoff/awaiq_branch.toml --only drc,lvs,pex`` passes DRC and LVS, and the core grew from 53638 to 54944 um2. The running figures below come from the extracted core before and after the change, with the same commands: ssb at band 0, upper sideband, 200 mV clock swing and 50 % duty (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0 --at lsb=0 --at ckswing=0.2 --at ckduty=0.5``), gmloop (schematic), coregm (``signoff sim signoff/awaiq_branch.toml coregm --corner tt,slow,fast``), cmloop, and ripple at 125 and 250 MHz (``--at ripfreq=125e6,250e6 --at band=0``).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, before and after
+        - slow, before and after
+        - fast, before and after
+      * - Conversion gain (ssb)
+        - 1.030, 1.035 dB
+        - 0.179, 0.184 dB
+        - 1.159, 1.166 dB
+      * - Counter-IM3 (ssb)
+        - -47.83, -47.83 dBc
+        - -47.89, -47.90 dBc
+        - -48.41, -48.29 dBc
+      * - Image suppression (ssb)
+        - 85.71, 85.69 dB
+        - 88.06, 88.02 dB
+        - 84.92, 84.91 dB
+      * - Supply current (ssb)
+        - 9.664, 9.664 mA
+        - 8.554, 8.553 mA
+        - 11.447, 11.447 mA
+      * - Clamping loop margin (gmloop)
+        - 61.78, 62.05 deg
+        - 63.24, 63.55 deg
+        - 61.47, 61.82 deg
+      * - Clamping loop margin (coregm)
+        - 62.73, 63.13 deg
+        - 63.47, 63.92 deg
+        - 62.47, 62.93 deg
+      * - CM loop margin (cmloop)
+        - 62.37, 62.03 deg
+        - 61.44, 61.10 deg
+        - 64.80, 64.48 deg
+      * - Ripple spur at 125 MHz (ripple)
+        - -48.91, -49.03 dBc
+        - -44.42, -44.36 dBc
+        - -51.83, -51.90 dBc
+      * - Ripple spur at 250 MHz (ripple)
+        - -44.80, -45.16 dBc
+        - -41.25, -41.50 dBc
+        - -49.59, -50.24 dBc
 
 Power-down current settling
-   Once the bias lines are at their rails, only leakage moves the sink gates, the input-device drains and the cascode bias, so the current takes long to settle. Copies of the powerdown run with the clock and baseband held, ``enable`` falling at 100 ns and a 0.3 s transient show the current below 10 nA at tt within 1 ms, then rising with the sink gates to 12.8 nA at 0.3 s, still short of the 15.6 nA that the bench reads from the settled state. At fast it settles at 2.15 uA after about 30 ms. At slow it falls toward its settled value from above and stays under 1 nA after 10 ms. ``benches/powerdown.sp`` therefore starts from the operating point solved with ``enable`` low, which is the settled state, and runs its window with the clock and baseband on.
+   Before the holds, only leakage moved the sink gates, the input-device drains and the cascode bias once the bias lines were at their rails, and the current took about 30 ms to settle at fast and more than 0.3 s at tt. Copies of the powerdown runs (extracted core, other blocks schematic) with the clock and baseband held, ``enable`` falling at 100 ns, ``option method=gear`` and transients of 0.3 s at tt and 0.1 s at fast now read the current below.
+
+   ===========  ===========  ===========  ===========  ===========  ===========
+   Corner       1 us         10 us        100 us       1 ms         end of run
+   ===========  ===========  ===========  ===========  ===========  ===========
+   tt           340 nA       37 nA        6.3 nA       2.64 nA      2.52 nA
+   fast         0.963 uA     0.455 uA     0.428 uA     0.428 uA     0.428 uA
+   ===========  ===========  ===========  ===========  ===========  ===========
+
+   From 1 us on the sink gates stay at most 13 uV above vss at tt and 0.25 mV at fast. ``benches/powerdown.sp`` still starts from the operating point solved with ``enable`` low, which is the settled state, and runs its window with the clock and baseband on.
+
+Mode pin receivers
+   The receivers' input inverters (pfet_01v8 1/0.5 um, nfet_01v8 0.5/0.5 um) tripped at 0.74 V at tt, 0.64 V at slow and 0.83 V at fast, and nothing defined an open pin. A pfet_01v8's threshold is near 1 V at slow, so the inverter trips close to vdd less the PMOS threshold, and a wider PMOS barely moves it. From 1 to 6 um at l = 0.5 um the slow trip went only from 0.636 to 0.647 V. These and the sizings below come from ngspice on scratch decks with each corner's model header, sweeping one inverter input.
+
+   The input PMOS is now pfet_01v8_lvt. Among 54 sizings (PMOS at l = 0.5, 1 and 2 um and widths from 0.6 to 2 um, NMOS at 0.5 um wide and l = 0.5, 1 and 2 um) at tt, slow, fast, slow_hot and fast_low_supply, none kept every trip closer than 0.10 V to 0.9 V, because the trip follows the supply by about 0.44 V per V. PMOS at 1.45/1 um with the NMOS at 0.5/0.5 um places slow and fast symmetrically about 0.9 V. An lvt PMOS 1 um wide leaks 67 nA at fast with its input high at l = 0.5 um, against about 6 nA at l = 1 um. The second stage keeps its standard-Vt devices, whose leakage with the pins low is lower.
+
+   Each pin has a pull-down of four nfet_01v8 of 0.5/20 um in series, gates on vdd. The figures come from ``signoff sim signoff/awaiq.toml receivers --corner tt,slow,fast --samples 0`` and ``signoff sim signoff/crossings/awaiq.toml receivers --corner slow_hot,fast_low_supply,slow_low_rc,fast_high_rc --samples 0`` (schematic, the receivers alone). The three receivers are alike, so each row holds for every pin. The trip is the pin level at which the receiver's second output crosses half the supply, and the pull-down current is drawn from a pin held at vdd.
+
+   ===================  =========  =============  ===============
+   Corner               Trip       Pull-down      Supply, pins low
+   ===================  =========  =============  ===============
+   tt                   0.902 V    0.857 uA       0.013 nA
+   slow                 0.803 V    0.732 uA       0.010 nA
+   fast                 1.003 V    0.995 uA       0.030 nA
+   slow_hot             0.842 V    0.471 uA       0.016 nA
+   fast_low_supply      0.856 V    0.605 uA       0.022 nA
+   slow_low_rc          0.803 V    0.732 uA       0.010 nA
+   fast_high_rc         1.003 V    0.995 uA       0.030 nA
+   ===================  =========  =============  ===============
+
+   With the pins open the whole circuit draws the same as with ``enable`` driven low (Power-down entry), with the pins at 1.2 mV at tt. In a copy of that tt run with the pull-downs removed, the open pins rose to 1.80 V and the circuit drew 10.04 mA.
+
+Pull-down model at slow
+   A single nfet_01v8 of 0.42/20 um as a pull-down made the slow operating point of the receivers bench fail ("Transient op failed", nodes at nan) with the pin at vss, even with ``ng_nomodcheck``. The same device in stacks failed as well, while stacks of 0.5/20 um devices converge at every corner, and of 0.42/10 um devices at each corner tried. Four 0.5/20 um devices give the currents in the table above.
 
 Supply current of long transients
    The 20 ms settling run first read a steady -0.50 uA of supply current, which was trapezoidal ringing on the large capacitors with 10 us steps, alternating in sign from step to step. ``option method=gear`` removes it.
 
 Whole-circuit wake-up
-   Copies of the ssb runs with ``enable`` rising at 20 ns and a 2.1 us transient (extracted core, the other blocks schematic) put the wanted sideband of a 40 ns window within 1 dB of its final level about 1.0 us after the edge at fast and 1.5 us at tt and slow, with the image above 49 dB from then on. The bias takes 0.3 to 0.6 us of that. The divider's latch bias then charges through its 95 kOhm and 1.8 pF filter, and the latches stay at their symmetric point, with no LO, until between 0.6 and 0.8 us at fast and between 1.2 and 1.5 us at slow. ngspice leaves that point only on numerical noise, so the onset in these runs is not a dependable figure. ``benches/powerup.sp`` adds no asymmetry of its own, because no bench source reaches the latch nodes differentially, and its rows hold with the window 2 us after the event: the wanted sideband within 0.05 dB of the steady run and the image at least 71 dB at tt, slow and fast, and within 0.16 dB and 71 dB at the four crossings (``signoff run signoff/awaiq.toml`` and ``make crossings``, extracted core, other blocks schematic). A part's own noise and mismatch start the latches sooner than the simulator's residue does.
+   Copies of the ssb runs with ``enable`` rising at 20 ns and a 2.1 us transient (extracted core, the other blocks schematic) put the wanted sideband of a 40 ns window within 1 dB of its final level about 1.0 us after the edge at fast and 1.5 us at tt and slow, with the image above 49 dB from then on. The bias takes 0.3 to 0.6 us of that. The divider's latch bias then charges through its 95 kOhm and 1.8 pF filter, and the latches stay at their symmetric point, with no LO, until between 0.6 and 0.8 us at fast and between 1.2 and 1.5 us at slow. ngspice leaves that point only on numerical noise, so the onset in these runs is not a dependable figure. ``benches/powerup.sp`` adds no asymmetry of its own, because no bench source reaches the latch nodes differentially, and its rows hold with the window 2 us after the event: the wanted sideband within 0.05 dB of the steady run and the image at least 71 dB at tt, slow and fast, and within 0.16 dB and 71 dB at the four crossings (``signoff run signoff/awaiq.toml`` and ``make crossings``, extracted core, other blocks schematic). A part's own noise and mismatch start the latches sooner than the simulator's residue does. With the transconductor holds, the follower headers and the present receivers, ``signoff sim signoff/awaiq.toml powerup --corner tt,slow,fast --samples 0`` (both rows of each corner) reads the wanted sideband within -0.007, 0.046 and -0.014 dB of the steady run after the supply ramp, with 86.6, 72.2 and 96.5 dB of image, and within -0.008, 0.049 and -0.016 dB after the enable edge, with 85.3, 70.95 and 98.4 dB of image. The slow wake-up read 0.048 dB and 71.17 dB before those changes (the same command at slow with ``--at enable=0``). The crossings were not rerun.
 
 Model check in copied decks
    A copy of the slow powerdown run, run in ngspice outside ``signoff sim``, stopped with "Pclm = -0.00102272 is not positive" on the 0.42/20 um start-up pull-up. ``signoff sim`` runs with its own ``.spiceinit``, which sets ``ng_nomodcheck`` and ``ngbehavior=hsa``, so copied decks need that file (``build/RUN/spice/.spiceinit``) beside them. Without it the tt operating point also differs slightly (sink gates at 0.246 V against 0.254 V).
