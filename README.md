@@ -107,14 +107,15 @@ awaiq has no digital logic. The divider is source-coupled analog logic and is ju
 
 | Command | What it does |
 |---|---|
-| `make ssb` | the main job: the ssb bench at tt (`CORNER=slow` or `fast` for the others), printing its figures |
+| `make ssb` | the main job: one ssb transient at tt in band 0 and the upper sideband (`CORNER=slow` or `fast`, `BAND=1`, `LSB=1` for the others), printing its figures and writing its spectrum to `build/ssb/spectrum.txt`, in about a minute |
 | `make layout` | builds the drawn core from `layout/awaiq_branch.tcl` into `build/layout/`, with Magic's extraction and the merged netlist that is simulated |
 | `make test` | the tests: the measurement code's tests, the layout, then `signoff run` on every configuration in `signoff/`, then the open items |
 | `make headroom` | the slow-corner headroom tables in `doc/headroom_slow.md` |
 | `make crossings` | the crossing table in `doc/crossings.md` |
 | `make mismatch` | the 100-seed table in `doc/mismatch.md` |
 | `make duty` | the clock-duty table in `doc/clock_duty.md` |
-| `make modes` | the band and sideband changes at tt in `doc/mode_changes.md` |
+| `make modes` | the band and sideband changes at tt, and power-up on two mismatch samples, in `doc/mode_changes.md` |
+| `make compression` | gain, image and counter-IM3 against baseband amplitude from 0.1 to 1.0 V at tt, slow and fast on transistors, with the input 1 dB compression point, in `doc/compression.md` |
 | `make ripplesweep` | the ripple spur at tt and slow from 10 to 250 MHz of ripple in `doc/ripple_frequency.md` |
 | `make noise` | the output noise estimate with the switches held in `doc/noise.md`, on the extracted core and the schematic, with an ssb run at tt for the conversion gain |
 | `make plots` | `doc/ssb_spectrum.png` from the records of the last `signoff run` |
