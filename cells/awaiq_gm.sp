@@ -32,9 +32,10 @@ xshiftsinkp shiftp ibn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2
 xshiftsinkn shiftn ibn vss vss sky130_fd_pr__nfet_01v8 w=18 l=1 nf=9 ad=2.9 as=2.9 pd=22.9 ps=22.9
 
 * follower bypass
-* 5 pF carries the sink gates at the loop's crossover, and sets its margin
-xbypassp drainp shiftp sky130_fd_pr__cap_mim_m3_1 w=50.1 l=50.1
-xbypassn drainn shiftn sky130_fd_pr__cap_mim_m3_1 w=50.1 l=50.1
+* 20 pF, about three times the sink and mirror gates, so the input drain drives them at the tone
+* and the follower's current, curved by the gate charge, sets less of the sink current
+xbypassp drainp shiftp sky130_fd_pr__cap_mim_m3_1 w=100 l=100
+xbypassn drainn shiftn sky130_fd_pr__cap_mim_m3_1 w=100 l=100
 
 * current sinks
 * standard vt, which matches 1.6 times better than lvt for its area

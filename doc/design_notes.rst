@@ -309,8 +309,12 @@ Clamping loop with the larger sinks
 
    The kept circuit gives 61.9, 62.5 and 62.7 degrees at tt, slow and fast. The supply current at tt is 9.28 mA.
 
+   The bypass is now 20 pF, which raises the margin (see "Counter-IM3 in the lower sideband").
+
 Common-source hold capacitors
    With the transconductor linear again, the quad set counter-IM3 at fast. Its switches take their current from a cascode, so the common-source node dips at each LO crossing by an amount that depends on the signal current. A 1 pF MIM from each common-source node to vss holds it through the crossings. Without them (the runs' decks rerun in ngspice) and with them, counter-IM3 goes from -43.6 to -48.5 dBc at fast, from -45.5 to -49.2 dBc at tt and from -47.8 to -50.2 dBc at slow, the gain rises by 0.14 to 0.30 dB, and the ripple spur at slow does not move (-49.4 and -49.3 dBc). On an earlier step of this circuit a 17 % larger LO swing, a 0.05 V higher LO high level and 24 um switches each left counter-IM3 at fast within 0.2 dB.
+
+   These figures are of the upper sideband, where the quads' own LO-phase term cancels part of the transconductor's. The hold is now 0.8 pF and the switches 0.2 um long (see "Counter-IM3 in the lower sideband").
 
 I/Q gain mismatch from the degeneration heads
    A 325 Ohm half at w = 2.85 um has about a third of its value in its contact head, whose mismatch is 3.7 % at that width. R then differed between I and Q by an estimated 1.4 % sigma, and with the sinks already at 900/0.45 um the worst image of the 16 seeds was 32.8 dB. In that seed's deck, rerun in ngspice, the image was 38.2 dB with the transconductors' mismatch suppressed and 35.3 dB with the divider's suppressed. The halves are now 5.73 um wide, the width that the kit's generator draws, and the worst image of the 16 seeds was 36.6 dB on the schematic.
@@ -395,6 +399,8 @@ Counter-IM3 budget at fast
 
    The budget is met at tt, slow and fast, but not at slow_hot and fast_high_rc. Those crossings have the resistors high, so I_B, which tracks 1/R, is at its lowest while the capacitors are at their highest. About 12 % more I_B would be needed there. A flat 12 % costs about 0.7 mA at tt, over the 9.99 mA, and a larger beta share takes I_B R at slow under 0.45 V, which the modulation index does not allow. -42.34 dBc at slow_hot is the best figure.
 
+   These figures are of the upper sideband alone. The lower sideband read 3.5 to 4 dB more, because the quads add a term whose sign depends on the sideband (see "Counter-IM3 in the lower sideband"). With that term cut and a 20 pF bypass the budget is met at every corner in all four modes, and the 12 % more I_B is not needed.
+
    The four new devices lie ahead of the branches in the netlist, so the 16 mismatch seeds now draw other offsets (see "Mismatch samples moved"). ``signoff sim signoff/awaiq.toml ssb --corner tt --samples 16`` gives -30.61 dBc of carrier at worst (sample 9) and 35.90 dB of image (sample 8). In copies of the decks of samples 1, 4 and 9 with the four devices moved behind the branches, the carrier read -36.97, -33.01 and -37.01 dBc, against -36.97, -32.99 and -37.00 dBc before the change, so the offsets themselves did not move.
 
 Input offset budget
@@ -405,6 +411,98 @@ Input offset budget
    #. On the schematic only, the sources of attempt 2 with sinks and mirrors of 1000/0.5 um. The estimate fell 15 % to 1.91 mV. Counter-IM3 on the schematic was -46.81, -47.25 and -47.04 dBc, about 2.1 dB worse. The extracted core reads about 1.2 dB more counter-IM3 than its schematic at tt and fast, so this would land near -45.6 dBc at tt and miss the counter-IM3 budget. Not kept.
 
    The sink and mirror pairs set the floor. With ideal PMOS sources the estimate would still read about 1.94 mV, and more sink and mirror area puts more gate capacitance on the clamping loop, which costs counter-IM3 at fast faster than it removes offset. The best figure is the present circuit's, 2.24 mV in the estimate and 2.14 and 2.41 mV in the two 100-seed fits. Larger PMOS sources in the drawn core (attempt 2) are the cheapest step toward 2 mV. The mode circuits put more devices ahead of the branches in the netlist, which moved the draws again, and the 100 seeds of ``make mismatch`` now fit 2.07 mV (``doc/mismatch.md``).
+
+Counter-IM3 in the lower sideband
+   With the mode circuits in place, counter-IM3 in the lower sideband read 3.5 to 4 dB above the upper sideband's in both bands, and -39.76 dBc at fast_high_rc in band 0, over the specification's -40 dBc. The figures in the first table column below come from ``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast --samples 0 --at band=0,1 --at lsb=0,1 --at ckswing=0.2 --at ckduty=0.5`` and the same command on ``signoff/crossings/awaiq.toml`` at slow_hot and fast_high_rc, with the extracted core. The transconductor's own third harmonic is the same in both sidebands. The mirrored current, read at the cascode drains in a rerun of the tt decks, holds -47.25 dB of it at the tone in either sideband.
+
+   The quads add a second term. Each quad turns its signal current into a small shift of its own LO phase, and the cubic part of that shift is a product in quadrature with its LO. The I quad's product then lies in the phase of the Q LO, but unlike the Q quad's own output it does not change sign when the Q LO is inverted for the lower sideband. The Q quad's product, in the I LO's phase, does change sign. So the term adds to the transconductor's third harmonic in one sideband and takes from it in the other. The common-source nodes show the commutation as a ripple at twice the LO (19.3 mV at tt in band 0), whose depth follows the signal current and whose phase is the same for a straight and an inverted Q LO.
+
+   The term was found in ngspice reruns of the tt decks in band 0, in scratch copies whose extracted netlist was edited. In the first two cases an ideal current source stood in for each mirror output as an analysis probe, carrying I_B plus or minus Gm times the input at the bias and Gm that the real mirror gives.
+
+   * With that linear current, counter-IM3 still read -56.54 dBc in the upper and -52.44 dBc in the lower sideband.
+   * Counter-IM3 of each run was taken as a phasor relative to the wanted tone, r_u in the upper and r_l in the lower sideband. A distortion of the baseband current gives r_l equal to the conjugate of r_u, so (r_u + r_l*)/2 holds it and (r_u - r_l*)/2 holds the term that depends on the sideband. With the real transconductor they were -45.98 and -56.32 dBc, and with the linear current -63.68 and -54.52 dBc.
+   * With the Q baseband held at its common mode and the linear current, the I quad's output held a third-order product 55.3 dB under its fundamental and 77 degrees from it.
+
+   The I quad alone, with the linear current, gave the products below. Driving the switch gates from an ideal copy of the LO lines, so that the quad no longer loads the LO buffer, changed nothing.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change, I quad alone at tt
+        - Third-order product
+      * - None
+        - -55.3 dB
+      * - Switch gates driven by an ideal copy of the LO lines
+        - -54.4 dB
+      * - Switch drains held at 1.3 V
+        - -58.1 dB
+      * - LO replaced by an ideal trapezoid with 140 ps edges
+        - -60.2 dB
+      * - Drains held and trapezoid LO
+        - -66.9 dB
+      * - Switches 0.18 um long
+        - -57.2 dB
+      * - Switches 0.25 um long
+        - -72.4 dB
+
+   The switch current at each crossing depends on the switch's drain, which carries the output swing, and on the shape of the LO edge, and both act through a common-source node that dips by an amount that follows the current. Longer switches cut the term, as the table shows. The hold capacitance changes the sign of the term: in both sidebands with the linear current, the term read -48.9 dBc with no hold capacitor, of the other sign, then -54.5, -55.1, -56.9 and -59.1 dBc with 1, 2, 5 and 10 pF, while the part of the baseband current rose to -50.1 dBc at 10 pF. The hold capacitors of "Common-source hold capacitors" were sized in the upper sideband alone, where the term hides part of the transconductor's.
+
+   The transconductor's part is set by the clamping loop at the tone. One branch with its LO held, as the model bench sets it up, gives a third harmonic of -46.76 dB at 25 MHz and -65.99 dB at 2.5 MHz at tt, and -41.83 and -74.31 dB at slow_hot (extracted core). On the schematic, at tt, slow_hot and fast_high_rc, the present circuit gives -48.09, -43.17 and -43.06 dB. A shifter of 180 uA gives -51.52, -45.75 and -45.38 dB, sinks and mirrors of 700 um give -50.19, -45.55 and -45.52 dB, and wider input devices or followers move it by less than 0.4 dB. A larger bypass lets the input drain drive the sink and mirror gates at the tone, where the follower's current, curved by the gate charge, otherwise sets part of the sink current. On the extracted core a 15 pF bypass gives -49.08, -45.48 and -45.50 dB, 20 pF gives -49.82, -46.09 and -46.06 dB, and with 15 pF a 120 uA shifter gives no more (-48.80, -45.12 and -45.27 dB). The larger bypass also raises the loop's margin, so it costs neither current nor offset.
+
+   The attempts below were run as reruns of the ssb decks with the extracted netlist edited, in both sidebands. Each figure is the worse sideband.
+
+   #. Switches 0.25 um long, the rest unchanged. The sideband term fell to -66.75 dBc at tt in band 0, but the baseband part rose from -45.98 to -45.61 dBc at tt and from -40.92 to -40.06 dBc at slow_hot, where the upper sideband read -39.87 dBc. Dropped.
+   #. Switches 0.25 um long with a 120 uA shifter and an 8 pF bypass. Band 0 read -45.65, -41.05 and -41.47 dBc at tt, slow_hot and fast_high_rc. In band 1 the term came back with the other sign, -39.67 dBc at slow_hot in the upper sideband, and -38.95 dBc with 0.5 pF of hold. Dropped.
+   #. Switches 0.15 um long with 0.15 pF of hold, a 120 uA shifter and an 8 pF bypass. The term nearly vanished at tt in band 0 (-66.5 dBc) but took the other sign elsewhere, -44.65 dBc at fast in band 0 and -39.13 dBc at slow_hot in band 1, both in the upper sideband. The hold that cancels the term depends on the band and the corner. Dropped.
+   #. The 1 pF hold and 0.15 um switches with a 15 pF bypass and a 120 uA shifter: -42.59 and -42.46 dBc at the hot crossings in band 0, but -45.28 dBc at tt in band 0 and -44.71 dBc in band 1. With 0.2 um switches, -42.83 dBc at the hot crossings and -45.20 dBc at tt in band 1. Not kept.
+   #. Switches 0.2 um long, 0.8 pF of hold, a 20 pF bypass and the 90 uA shifter. Kept, with the figures below.
+
+   The switches keep their width, so the LO load grows by a third. The bypass now takes 100 um a side, and the drawn core grew from 53,638 to 83,095 um2 (``signoff run signoff/awaiq_branch.toml --only drc,lvs,pex``, zero DRC errors and an LVS match). The figures below are on the extracted core with the other blocks schematic, from the ssb commands above, ``signoff sim signoff/awaiq.toml ripple cmloop gmloop startup --corner tt,slow,fast --samples 0``, coregm on ``signoff/awaiq_branch.toml``, and the headroom from ``signoff sim signoff/awaiq.toml ssb --corner slow --schematic --at bbamp=0.2,0.4`` with ``python3 -m meas.headroom RUN --under xbranchi``. The earlier column for coregm, cmloop and start-up is the one recorded under "Counter-IM3 budget at fast", the earlier headroom that of ``doc/headroom_slow.md`` and the earlier mismatch figures those of the README.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before, tt, slow, fast, slow_hot, fast_high_rc
+        - Now
+      * - Counter-IM3, band 0, upper and lower sideband (ssb)
+        - -47.83, -47.89, -48.41, -41.88, -42.56 and -44.12, -44.04, -47.28, -40.04, -39.76 dBc
+        - -51.12, -52.27, -47.77, -45.15, -46.07 and -46.81, -46.33, -50.04, -43.78, -43.78 dBc
+      * - Counter-IM3, band 1, upper and lower sideband (ssb)
+        - -47.00, -47.21, -47.06, -41.00, -42.75 and -43.34, -43.71, -44.87, -40.33, -39.64 dBc
+        - -50.36, -51.27, -49.45, -43.50, -46.23 and -46.36, -46.19, -48.44, -45.08, -43.93 dBc
+      * - Conversion gain, band 0, upper sideband (ssb)
+        - 1.03, 0.18, 1.16, -0.71, -0.76 dB
+        - 1.08, 0.17, 1.34, -1.21, -1.07 dB
+      * - Conversion gain, band 1, upper sideband (ssb)
+        - 3.82, 3.71, 3.26, 2.69, 2.39 dB
+        - 4.13, 3.90, 3.79, 2.40, 2.50 dB
+      * - Image suppression, worst of both sidebands, band 0 and band 1 (ssb)
+        - 85.3, 82.9, 84.9, 81.7, 83.3 and 55.0, 57.1, 55.5, 56.1, 54.5 dB
+        - 80.8, 82.2, 84.8, 74.2, 74.8 and 56.6, 57.3, 57.8, 58.8, 55.6 dB
+      * - Supply current at tt, band 0 and band 1 (ssb)
+        - 9.664 and 10.093 mA
+        - 9.662 and 10.091 mA
+      * - Ripple spur at 62.5, 125 and 250 MHz, tt, slow, fast (ripple)
+        - -51.24, -48.91, -44.80; -48.71, -44.42, -41.25; -51.85, -51.83, -49.59 dBc
+        - -51.83, -50.65, -47.56; -49.13, -46.81, -42.72; -51.09, -50.00, -47.96 dBc
+      * - Clamping loop margin, tt, slow, fast (gmloop, coregm)
+        - 61.8, 63.2, 61.5 and 62.7, 63.5, 62.5 deg
+        - 67.7, 68.4, 68.4 and 68.8, 69.5, 69.5 deg
+      * - CM loop margin, tt, slow, fast (cmloop)
+        - 62.7, 61.7, 65.2 deg
+        - 63.1, 61.9, 66.0 deg
+      * - Start-up, worse ramp (startup)
+        - 0.34, 0.59, 0.21 us
+        - 0.34, 0.59, 0.21 us
+      * - Least V_DS - V_dsat in the branch at slow, 200 and 400 mV
+        - 76 mV (mirrors) and 57 mV (loads), cascodes 117 and 81 mV
+        - 76 mV (mirrors) and 55 mV (loads), cascodes 95 and 58 mV
+      * - Worst of 16 mismatch seeds at tt, band 0, carrier and image (ssb)
+        - -31.38 dBc and 35.37 dB
+        - -32.56 dBc (sample 14) and 36.03 dB (sample 13)
+
+   Every corner and mode now meets the plan's budget of -46 dBc at tt, slow and fast and -42 dBc at slow_hot and fast_high_rc, with 0.19 dB to spare at worst (slow, band 1, lower sideband). At the four crossings gmloop keeps at least 68.5 and cmloop at least 55.0 degrees (slow_low_rc) (``signoff sim signoff/crossings/awaiq.toml gmloop cmloop``). The switch's V_gd margin at fast in band 1 fell from 0.074 to 0.065 V. The mirrors, sinks and their order in the netlist did not change, so the mismatch seeds draw the same offsets.
 
 Whole modulator
 ---------------
@@ -628,6 +726,8 @@ Carrier feedthrough with mismatch
 
 Counter-IM3 at fast and at the hot crossings
    On the extracted core, counter-IM3 was -45.99 dBc at fast, 0.01 dB short of the plan's -46 dBc budget, where the schematic of every block gave -47.4 dBc. The extraction adds about 130 fF of wiring and MIM plate coupling to each common-source node, where the schematic has none, and 26 fF to each output. Part of I_B and of the CMFB and shifter unit now comes from the beta multiplier (see "Counter-IM3 budget at fast" under Branch), and with the lower transconductor bias of "Supply current budget" counter-IM3 reads -47.62, -47.83 and -47.99 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb``). At the crossings slow_hot and fast_high_rc, both at 85 C with the resistors high, it is -41.98 and -42.45 dBc, 2 dB inside the -40 dBc limit and short of the budget (``make crossings``, ``doc/crossings.md``). With the second divide-by-two and the LO selections in place (see "LO edges in band 0" under Divider) it reads -47.83, -47.89 and -48.41 dBc at tt, slow and fast (``signoff sim signoff/awaiq.toml ssb --corner tt,slow,fast``) and -41.88 and -42.56 dBc at slow_hot and fast_high_rc (``make crossings``).
+
+   All of these are upper-sideband figures. The lower sideband and the present figures in all four modes are under "Counter-IM3 in the lower sideband" in the Branch section.
 
 Drawn core
 ----------

@@ -16,11 +16,11 @@ set devices {
     inputdummy     nfet_01v8_lvt 35.5  0.71  2   vss                  vss                  vss
     shiftp         nfet_01v8_lvt 15    0.15  16  vdd                  xgm_drainp           gatep
     shiftn         nfet_01v8_lvt 15    0.15  16  vdd                  xgm_drainn           gaten
-    switchpp       nfet_01v8_lvt 4     0.15  4   outp                 lop                  srcp
-    switchpn       nfet_01v8_lvt 4     0.15  4   outn                 lon                  srcp
-    switchnp       nfet_01v8_lvt 4     0.15  4   outp                 lon                  srcn
-    switchnn       nfet_01v8_lvt 4     0.15  4   outn                 lop                  srcn
-    switchdummy    nfet_01v8_lvt 4     0.15  4   vss                  vss                  vss
+    switchpp       nfet_01v8_lvt 4     0.2   4   outp                 lop                  srcp
+    switchpn       nfet_01v8_lvt 4     0.2   4   outn                 lon                  srcp
+    switchnp       nfet_01v8_lvt 4     0.2   4   outp                 lon                  srcn
+    switchnn       nfet_01v8_lvt 4     0.2   4   outn                 lop                  srcn
+    switchdummy    nfet_01v8_lvt 4     0.2   4   vss                  vss                  vss
     shiftsinkp     nfet_01v8     2     1     9   gatep                ibn                  vss
     shiftsinkn     nfet_01v8     2     1     9   gaten                ibn                  vss
     replicap       nfet_01v8     18    0.45  2   xcmfb_loadgate       gatep                vss
@@ -52,11 +52,11 @@ set resistors {
 
 # square mim capacitors: side, top plate, bottom plate, the band beside which they sit and on which side
 set capacitors {
-    bypassp  50.1  xgm_drainp    gatep           input    left
-    bypassn  50.1  xgm_drainn    gaten           input    right
+    bypassp  100   xgm_drainp    gatep           input    left
+    bypassn  100   xgm_drainn    gaten           input    right
     cbcap    20    xgm_cascbias  vss             sinks    left
-    holdp    22    srcp          vss             cascode  left
-    holdn    22    srcn          vss             cascode  right
+    holdp    19.8  srcp          vss             cascode  left
+    holdn    19.8  srcn          vss             cascode  right
     millerp  3.87  outp          xcmfb_loadgate  loads    left
     millern  3.87  outn          xcmfb_loadgate  loads    right
 }
