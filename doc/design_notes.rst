@@ -611,6 +611,20 @@ Supply current budget
    #. The transconductor sinks of the bias 2.5 % smaller (48.75 uA on each ibp line at tt, so I_B 2.5 % lower): 9.60 mA, with counter-IM3 at -47.37, -47.58 and -47.74 dBc at tt, slow and fast and -41.66 and -42.12 dBc at slow_hot and fast_high_rc. Dropped, because it gave up 0.7 dB at the hot crossings, which already miss their budget, for 0.1 mA more than was needed.
    #. The same sinks 1.5 % smaller (49.25 uA on each ibp line, I_B 1.5 % lower): 9.66 mA, with counter-IM3 at -47.62, -47.83 and -47.99 dBc and -41.98 and -42.45 dBc at the two crossings. Kept, so the budget is met.
 
+Power-up time step
+   The power-up and wake-up runs are the longest of the spec check, 2 us of the whole circuit each, and ran at most 10 ps a step. Each step size was tried with ``signoff sim signoff/awaiq.toml powerup --corner tt --samples 0 --at maxstep=STEP`` (extracted core, other blocks schematic), the power-up case after a 10 ns ramp and the wake-up from the settled power-down state. The reference run of the same deck stays at 10 ps, as in the ssb bench.
+
+   ==================================  ======================  ======================  ==========
+   Time step                           Power-up, gain change   Wake-up, gain change    CPU at tt
+   ==================================  ======================  ======================  ==========
+   10 ps                               -0.0071 dB              -0.0083 dB              336, 327 s
+   15 ps                               -0.0136 dB              -0.0148 dB              327, 317 s
+   20 ps                               -0.0225 dB              -0.0236 dB              254, 246 s
+   40 ps, 10 ps from 1 ns before       -0.0029 dB              -0.0040 dB              300, 346 s
+   ==================================  ======================  ======================  ==========
+
+   At 20 ps the gain change moves 0.015 dB from the 10 ps figure, past the 0.01 dB that the figures may move, and 40 ps steps leave the record too sparse for the coherent window. A pulse on a spare node that puts a breakpoint every 10 ps from 1 ns before the window holds the window's figures with coarse steps before it, but ngspice cuts its step to a tenth after each breakpoint, and the window then costs as much as the coarse steps save. The deck therefore runs at 15 ps, the coarsest step tried that keeps both figures within 0.01 dB, for about 3 % less CPU. The image moves between 85.8 and 87.5 dB among these runs, which is the numerical floor at that depth. Most of the CPU goes into the clock's edges every 250 ps, which bound the step whatever its limit. Starting the wake-up from the power-down operating point, instead of a supply ramp and 1 us of power-down, takes it from 494 s to 327 s at tt.
+
 Supply ripple at other frequencies
 ----------------------------------
 

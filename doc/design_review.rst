@@ -188,3 +188,33 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - medium
      - Mode changes and the ripple-frequency sweep as recorded make targets, each bench's CPU time in the README.
      - ``make modes`` (``doc/mode_changes.md``) and ``make ripplesweep`` (``doc/ripple_frequency.md``); the README's bench table with each bench's CPU time at tt and the wall time of ``.ci/run``
+   * - E1
+     - Counter-IM3 in the lower sideband is 3.5 to 4 dB above the upper sideband's in both bands, and at the hot crossings it passes -40 dBc (-39.76 dBc at fast_high_rc in band 0, -39.64 dBc in band 1), with no row to measure it.
+     - high
+     - Counter-IM3 rows in the lower sideband in both bands at every corner, and in all four modes at the hot crossings; the sideband-dependent term found and cut, or outweighed by a more linear transconductor.
+     - Rows ``counter_im3_lsb`` and ``counter_im3_band1_lsb`` (with ``function_band1_lsb`` and ``image_suppression_band1_lsb`` on the same runs) in ``signoff/awaiq.toml``; ``signoff/awaiq_hot.toml``, row ``counter_im3_hot`` at slow_hot and fast_high_rc in both bands and sidebands; ``doc/design_notes.rst``, Counter-IM3 in the lower sideband (the quads' LO-phase term, cut with 0.2 um switches and a 0.8 pF hold, and a 20 pF follower bypass in the transconductor)
+   * - E3
+     - The transconductors' sink and mirror gates float up in power-down, so the fast corner draws 2.01 uA, entering power-down takes 30 ms to settle, and the power-down row at the other corners gates nothing.
+     - medium
+     - Those gates held at vss by a switch in the core, and the power-down current gated at every corner.
+     - ``cells/awaiq_gm.sp`` (holds on the sink, mirror, follower and cascode gates, headers on the level-shift followers, from ``enoff``), drawn in ``layout/awaiq_branch.tcl`` and matched by LVS in ``signoff/awaiq_branch.toml``; row ``power_down_current`` at every corner; ``doc/design_notes.rst``, Sink gates floating in power-down and Power-down current settling
+   * - E4
+     - The mode receivers trip near 0.64 V, and an undriven pin is undefined: an open enable at mid-rail runs the IP fully on.
+     - medium
+     - Receivers that trip within 0.9 V +/- 0.15 V at every corner, and a weak pull-down on each pin.
+     - ``cells/awaiq_mode.sp``; ``benches/receivers.sp`` with row ``mode_pin_trip`` at every corner (and the crossings in ``make crossings``); row ``power_down_current_open`` (the pins left open, leaking to vdd) at every corner; trip points and pull-down currents in ``doc/datasheet.rst``
+   * - E5
+     - The power-up and wake-up rows rest on ngspice's numerical residue to leave the divider's symmetric state, the wake-up never starts from a settled power-down, ripple is missing from the crossings, and the mode changes leave out three changes.
+     - medium
+     - A divider start bench from 100 uV of state, the wake-up from the power-down operating point, power-up on two mismatch samples, ripple in the crossings and the missing mode changes.
+     - ``benches/divstart.sp`` with row ``divider_start`` at every corner in both bands; rows ``wakeup`` and ``wakeup_image`` from the operating point solved with enable low (``benches/powerup.sp``); ``make modes`` (power-up on two mismatch samples, lower to upper sideband and both sideband changes in band 1, ``doc/mode_changes.md``); ``make crossings`` with the ripple bench (``doc/crossings.md``)
+   * - E6
+     - The pending entry for counter-IM3 holds for the upper sideband only, the band-1 phase-sigma miss is unlisted, the datasheet gives a compression point of at least 800 mV where the transistors compress near 0.71 V, a band-1 worst seed in the notes is stale and an empty table file is committed.
+     - medium
+     - Pending entries true for every mode, and the datasheet's compression point from a transistor sweep until the model holds the curve.
+     - ``signoff/pending``; ``make compression`` (``doc/compression.md``) and the Compression section of ``doc/datasheet.rst``; ``doc/design_notes.rst``
+   * - E7
+     - A clean clone took 52 min 34 s in CI on another 8-core machine, 13,000 s of ngspice CPU, 55 % of it in the six power-up and wake-up runs.
+     - medium
+     - The summed CPU and its count of tt ssb runs in the README, at most 250; the wake-up from the settled power-down state and the long decks at the coarsest time step that leaves their figures within 0.01 dB.
+     - ``doc/cputime.py`` and the README's CPU table; ``benches/powerup.sp`` (wake-up from the power-down operating point, 15 ps steps); ``doc/design_notes.rst``, Power-up time step; ``.ci/run`` wall time in the README
