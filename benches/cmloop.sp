@@ -27,8 +27,8 @@ rloqp loqpsource loqp 50
 rloqn loqnsource loqn 50
 
 * both branches and the load as in awaiq, with its route loads
-xbranchi vdd 0 bbip bbin loip loin rfp rfn ctapsense vcm ibp_gmi ibn_cmi 0 awaiq_branch
-xbranchq vdd 0 bbqp bbqn loqp loqn rfn rfp ctapsense vcm ibp_gmq ibn_cmq 0 awaiq_branch
+xbranchi vdd 0 bbip bbin loip loin rfp rfn ctapsense vcm ibp_gmi ibn_cmi 0 vdd awaiq_branch
+xbranchq vdd 0 bbqp bbqn loqp loqn rfn rfp ctapsense vcm ibp_gmq ibn_cmq 0 vdd awaiq_branch
 xload rfp rfn ctapload 0 awaiq_load
 cloip loip 0 15f
 cloin loin 0 15f

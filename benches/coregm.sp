@@ -25,7 +25,7 @@ vlon lonsource 0 {vdd-0.75}
 rlop lopsource lop 50
 rlon lonsource lon 50
 
-xcore vdd 0 inp inn lop lon outp outn ctap vcm ibp_gmi ibn_cmi 0 gatep gatep_open gaten gaten_open awaiq_branch
+xcore vdd 0 inp inn lop lon outp outn ctap vcm ibp_gmi ibn_cmi 0 vdd gatep gatep_open gaten gaten_open awaiq_branch
 xload outp outn ctap 0 awaiq_load
 
 * double injection at each break, so the shifter keeps the gates as its load

@@ -27,7 +27,7 @@ rlon lonsource lon 50
 * one branch as in awaiq_branch, the loop opened between shift and gate
 xgm vdd 0 inp inn srcp srcn gatep gaten shiftp shiftn ibp_gmi ibn_cmi 0 awaiq_gm
 xquad outp outn lop lon srcp srcn 0 awaiq_quad
-xcmfb vdd 0 outp outn ctap vcm gatep gaten ibn_cmi awaiq_cmfb
+xcmfb vdd 0 outp outn ctap vcm gatep gaten ibn_cmi vdd awaiq_cmfb
 xload outp outn ctap 0 awaiq_load
 cgatep gatep 0 8f
 cgaten gaten 0 8f

@@ -26,12 +26,12 @@ rinnq innsource innq 100
 
 * each branch into its own load, outputs shorted differentially through two meters
 * the short keeps the quad's drains still, so the current is the transconductor's alone
-xbranchi vdd 0 inpi inni lohigh lolow outpi outni ctapi vcm ibp_gmi ibn_cmi 0 awaiq_branch
+xbranchi vdd 0 inpi inni lohigh lolow outpi outni ctapi vcm ibp_gmi ibn_cmi 0 vdd awaiq_branch
 vmeterpi outpi shorti 0
 vmeterni outni shorti 0
 xloadi shorti shorti ctapi 0 awaiq_load
 
-xbranchq vdd 0 inpq innq lohigh lolow outpq outnq ctapq vcm ibp_gmq ibn_cmq 0 awaiq_branch
+xbranchq vdd 0 inpq innq lohigh lolow outpq outnq ctapq vcm ibp_gmq ibn_cmq 0 vdd awaiq_branch
 vmeterpq outpq shortq 0
 vmeternq outnq shortq 0
 xloadq shortq shortq ctapq 0 awaiq_load

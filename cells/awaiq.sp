@@ -12,10 +12,10 @@ xbias vdd vss ibn_div ibn_cmi ibn_cmq ibp_gmi ibp_gmq vcm enon enoff awaiq_bias
 xdivider vdd vss ckp ckn ibn_div loip loin loqp loqn bandon bandoff lsbon lsboff awaiq_divider
 
 * i branch
-xbranchi vdd vss bbip bbin loip loin rfp rfn ctap vcm ibp_gmi ibn_cmi enoff awaiq_branch
+xbranchi vdd vss bbip bbin loip loin rfp rfn ctap vcm ibp_gmi ibn_cmi enoff enon awaiq_branch
 
 * q branch, outputs crossed for the upper sideband
-xbranchq vdd vss bbqp bbqn loqp loqn rfn rfp ctap vcm ibp_gmq ibn_cmq enoff awaiq_branch
+xbranchq vdd vss bbqp bbqn loqp loqn rfn rfp ctap vcm ibp_gmq ibn_cmq enoff enon awaiq_branch
 
 xload rfp rfn ctap vss awaiq_load
 

@@ -1,5 +1,5 @@
 * awaiq_cmfb: output common-mode feedback and pmos loads of one quad
-.subckt awaiq_cmfb vdd vss outp outn ctap vcm gatep gaten ibn
+.subckt awaiq_cmfb vdd vss outp outn ctap vcm gatep gaten ibn enon
 
 * nmos bias diode, 10 uA unit
 xndiode ibn ibn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -35,4 +35,9 @@ xloadn outn loadgate vdd vdd sky130_fd_pr__pfet_01v8 w=70 l=0.25 nf=8 ad=10.15 a
 * sized for 61 degrees of cm loop margin at slow
 xmillerp outp loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
 xmillern outn loadgate sky130_fd_pr__cap_mim_m3_1 w=3.87 l=3.87
+
+* power-down switch
+* on its diode alone the load gate rests a threshold below vdd, so it is held at vdd
+* 1/0.5 um, as the transconductor's holds
+xoffload loadgate enon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends awaiq_cmfb

@@ -91,6 +91,61 @@ Sink gates floating in power-down
         - -41.25, -41.50 dBc
         - -49.59, -50.24 dBc
 
+CMFB load gate in power-down
+   The CMFB's load gate (``loadgate``) was held in power-down only by its own diode-connected PMOS, so it rested 0.29 V below vdd at tt and 0.24 V at fast, and the PMOS loads kept both outputs at 1.42 V at tt. A PMOS switch (pfet_01v8, 1/0.5 um) from ``loadgate`` to vdd, its gate on the mode block's ``enon``, now holds the load gate at the rail, and the outputs fall to 1.6 mV at tt. ``enon`` is a new port of awaiq_cmfb and awaiq_branch. These node levels come from copies of the powerdown runs at tt and fast that also record them (extracted core, other blocks schematic).
+
+   Two more switches of the same size on the sense and reference diode nodes were tried and left out. With the load gate held, the push device has no voltage across it and the diodes sit in series with the dead pair, so the power-down current with them was within 1 % of that without (powerdown, 2.399 against 2.398 nA at tt, 0.2561 against 0.2541 nA at slow, 0.4192 uA at fast). They took 0.41 to 0.49 degrees from the CM loop margin (cmloop), because the sense node gained about 1 fF of wiring and the switch's drain. Without them the sense and reference nodes rest at 1.64 and 1.59 V at tt.
+
+   The switch sits in the loads row between the load-gate diode and the reference diode. Its gate track in the loads band carries the ``enon`` port label on metal2, and that track makes the core 0.8 um taller. ``signoff run signoff/awaiq_branch.toml --only drc,lvs,pex`` finds no DRC violation and matches 51 devices and 14 ports, and the core grew from 84418 to 84650 um2. The figures below come from the extracted core (other blocks schematic, gmloop schematic) before and after the change, with ``--samples 0`` at tt, slow and fast: powerdown with ``--at pinsopen=0,1`` (both pin states read the same), ssb at band 0, upper sideband, 200 mV clock swing and 50 % duty, coregm (``signoff sim signoff/awaiq_branch.toml coregm``), cmloop, gmloop, and ripple at its rows' settings (62.5, 125 and 250 MHz).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - tt, before and after
+        - slow, before and after
+        - fast, before and after
+      * - Power-down current (powerdown)
+        - 2.633, 2.398 nA
+        - 0.2626, 0.2541 nA
+        - 0.4300, 0.4192 uA
+      * - Conversion gain (ssb)
+        - 1.074, 1.071 dB
+        - 0.165, 0.162 dB
+        - 1.333, 1.330 dB
+      * - Counter-IM3 (ssb)
+        - -51.13, -51.13 dBc
+        - -52.30, -52.30 dBc
+        - -47.78, -47.78 dBc
+      * - Image suppression (ssb)
+        - 84.56, 84.56 dB
+        - 85.57, 85.57 dB
+        - 84.44, 84.45 dB
+      * - CM loop margin (cmloop)
+        - 62.72, 62.64 deg
+        - 61.55, 61.47 deg
+        - 65.66, 65.59 deg
+      * - Clamping loop margin (coregm)
+        - 68.92, 68.92 deg
+        - 69.63, 69.64 deg
+        - 69.63, 69.63 deg
+      * - Clamping loop margin (gmloop)
+        - 67.76, 67.76 deg
+        - 68.49, 68.49 deg
+        - 68.50, 68.50 deg
+      * - Ripple spur at 62.5 MHz (ripple)
+        - -51.91, -51.91 dBc
+        - -49.00, -49.00 dBc
+        - -51.13, -51.13 dBc
+      * - Ripple spur at 125 MHz (ripple)
+        - -50.62, -50.62 dBc
+        - -46.72, -46.72 dBc
+        - -49.91, -49.91 dBc
+      * - Ripple spur at 250 MHz (ripple)
+        - -47.38, -47.38 dBc
+        - -42.55, -42.55 dBc
+        - -47.79, -47.80 dBc
+
 Power-down current settling
    Before the holds, only leakage moved the sink gates, the input-device drains and the cascode bias once the bias lines were at their rails, and the current took about 30 ms to settle at fast and more than 0.3 s at tt. Copies of the powerdown runs (extracted core, other blocks schematic) with the clock and baseband held, ``enable`` falling at 100 ns, ``option method=gear`` and transients of 0.3 s at tt and 0.1 s at fast now read the current below.
 

@@ -50,7 +50,8 @@ lappend devices \
     offdrainn      nfet_01v8     1     0.5   1   xgm_drainn           enoff                vss \
     offcascode     nfet_01v8     1     0.5   1   xgm_cascbias         enoff                vss \
     headerp        pfet_01v8     5     0.15  4   xgm_supplyp          enoff                vdd \
-    headern        pfet_01v8     5     0.15  4   xgm_supplyn          enoff                vdd
+    headern        pfet_01v8     5     0.15  4   xgm_supplyn          enoff                vdd \
+    offload        pfet_01v8     1     0.5   1   xcmfb_loadgate       enon                 vdd
 
 # resistors from left to right (width, length, bottom and top ends)
 # the kit draws high-po bodies in fixed widths only (0.35, 0.69, 1.41, 2.85 and 5.73 um)
@@ -80,6 +81,9 @@ set ports {vdd vss inp inn lop lon outp outn ctap vcm ibp ibn}
 # the power-down line runs the height of the core, from the headers to the holds
 lappend right_spines enoff
 lappend ports enoff
+
+# the cmfb's power-down line stays inside the loads band
+lappend ports enon
 
 # tracks of the outputs lie next to their rows, to keep their columns short
 set near_nets {outp outn}
@@ -617,7 +621,7 @@ set rows [dict create \
     cascode [concat [repeat cascodep 2] {{cbreplica 2}} [repeat cascoden 2]] \
     quad_bottom {{switchdummy 1} {switchnp 4} {switchnn 4} {switchdummy 1}} \
     quad_top {{switchdummy 1} {switchpp 4} {switchpn 4} {switchdummy 1}} \
-    loads [concat {{sensediode 1} {push 1}} [repeat loadp 2] [repeat loadn 2] {{loaddiode 1} {referencediode 1}}] \
+    loads [concat {{sensediode 1} {push 1}} [repeat loadp 2] [repeat loadn 2] {{loaddiode 1} {offload 1} {referencediode 1}}] \
     cmfb {{shiftsinkp 9} {replicap 2} {sense 2} {tail 3} {ndiode 1} {tail 3} {reference 2} {replican 2} {shiftsinkn 9}}]
 set facing_down {sinks_lower quad_bottom loads cmfb}
 
