@@ -22,15 +22,15 @@ Comparisons in ngspice control blocks
    ngspice reads ``>`` inside ``let`` as an output redirect and stops with "ambiguous output redirect". The benches use ``gt`` and ``lt``.
 
 Power-down
-   With ``enable`` low, ``enoff`` drives small NMOS switches that hold ``nbias``, the reference loop's gate line, the kick node and the NMOS-gate outputs (``ibn_div``, ``ibn_cmi``, ``ibn_cmq``) at vss, and ``enon`` drives PMOS switches that hold ``pbias``, ``pgate`` and the PMOS-gate outputs (``ibp_gmi``, ``ibp_gmq``) at vdd. Inside each transconductor ``enoff`` holds the sink and mirror gates, the follower gates (``drainp``, ``drainn``) and the cascode bias at vss, and turns off the two PMOS headers that supply the level-shift followers. Every tail and source in the divider, the transconductors, the level shifters and the CMFB is then off. ``vcm`` rises to vdd through its resistors, which leaves the CMFB reference pair on a dead tail. The headers are the only switches in series with a running current. Every bias current at the live operating point of the start-up bench moves by less than 0.001 %. When ``enable`` rises, the switches let go and the kick fires as it does at power-up.
+   With ``enable`` low, ``enoff`` drives small NMOS switches that hold ``nbias``, the reference loop's gate line, the kick node and the NMOS-gate outputs (``ibn_div``, ``ibn_cmi``, ``ibn_cmq``) at vss, and ``enon`` drives PMOS switches that hold ``pbias``, ``pgate`` and the PMOS-gate outputs (``ibp_gmi``, ``ibp_gmq``) at vdd. Inside each transconductor ``enoff`` holds the sink and mirror gates, the follower gates (``drainp``, ``drainn``) and the cascode bias at vss, and turns off the two PMOS headers that supply the level-shift followers. In each CMFB ``enon`` holds the PMOS load gate at vdd (see "CMFB load gate in power-down"). Every tail and source in the divider, the transconductors, the level shifters and the CMFB is then off. ``vcm`` rises to vdd through its resistors, which leaves the CMFB reference pair on a dead tail. The headers are the only switches in series with a running current. Every bias current at the live operating point of the start-up bench moves by less than 0.001 %. When ``enable`` rises, the switches let go and the kick fires as it does at power-up.
 
    The figures come from ``signoff sim signoff/awaiq.toml powerdown --corner tt,slow,fast --samples 0`` (extracted core, the other blocks schematic), the same with ``--at pinsopen=1``, which leaves the three mode pins undriven with 1 GOhm from each to a rail at vdd, and ``signoff sim signoff/awaiq.toml startup --corner tt,slow,fast --samples 0 --at ramp=10n,100u --at wake=120u`` (bias bench). The wake-up time runs from the mid level of the enable edge to every bias output within 2 % of its live value, with either ramp.
 
    ===========================================  ===========  ===========  ===========
    Figure                                       tt           slow         fast
    ===========================================  ===========  ===========  ===========
-   Supply current, power-down (``idd_ua``)      0.0026 uA    0.00022 uA   0.430 uA
-   Supply current, pins open (``idd_ua``)       0.0026 uA    0.00022 uA   0.430 uA
+   Supply current, power-down (``idd_ua``)      0.0024 uA    0.00025 uA   0.419 uA
+   Supply current, pins open (``idd_ua``)       0.0024 uA    0.00025 uA   0.419 uA
    Bias wake-up (``wake_us``), 10 ns ramp       0.387 us     0.648 us     0.240 us
    Bias wake-up (``wake_us``), 100 us ramp      0.385 us     0.645 us     0.235 us
    ===========================================  ===========  ===========  ===========

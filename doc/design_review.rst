@@ -197,7 +197,7 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - The transconductors' sink and mirror gates float up in power-down, so the fast corner draws 2.01 uA, entering power-down takes 30 ms to settle, and the power-down row at the other corners gates nothing.
      - medium
      - Those gates held at vss by a switch in the core, and the power-down current gated at every corner.
-     - ``cells/awaiq_gm.sp`` (holds on the sink, mirror, follower and cascode gates, headers on the level-shift followers, from ``enoff``), drawn in ``layout/awaiq_branch.tcl`` and matched by LVS in ``signoff/awaiq_branch.toml``; row ``power_down_current`` at every corner; ``doc/design_notes.rst``, Sink gates floating in power-down and Power-down current settling
+     - ``cells/awaiq_gm.sp`` (holds on the sink, mirror, follower and cascode gates, headers on the level-shift followers, from ``enoff``) and ``cells/awaiq_cmfb.sp`` (the load gate held at vdd from ``enon``), drawn in ``layout/awaiq_branch.tcl`` and matched by LVS in ``signoff/awaiq_branch.toml``; row ``power_down_current`` at every corner; ``doc/design_notes.rst``, Sink gates floating in power-down and Power-down current settling
    * - E4
      - The mode receivers trip near 0.64 V, and an undriven pin is undefined: an open enable at mid-rail runs the IP fully on.
      - medium
