@@ -53,10 +53,14 @@ crossings:
 	$(PYTHON) doc/crossings.py build/crossings "signoff sim signoff/crossings/awaiq.toml $(SHORTEST) --corner $(CROSSINGS) --samples 0" $(SHORTEST) > doc/crossings.md.new
 	mv doc/crossings.md.new doc/crossings.md
 
-# ssb at tt over 100 fixed seeds; failing seeds are recorded, not fatal
+# ssb at tt over 100 fixed seeds in every mismatch row, then in band 1 with the lower sideband, which no row covers
+# failing seeds are recorded, not fatal
+MISMATCH := signoff sim signoff/awaiq.toml ssb --corner tt --samples 100
+MISMATCH_LOWER := $(MISMATCH) --at band=1 --at lsb=1 --at ckswing=0.2 --at ckduty=0.5 --at enable=1
 mismatch:
-	-signoff sim signoff/awaiq.toml ssb --corner tt --samples 100 -j $(JOBS) --out build/mismatch
-	$(PYTHON) doc/mismatch.py build/mismatch "signoff sim signoff/awaiq.toml ssb --corner tt --samples 100" > doc/mismatch.md.new
+	-$(MISMATCH) -j $(JOBS) --out build/mismatch
+	-$(MISMATCH_LOWER) -j $(JOBS) --out build/mismatch_band1_lsb
+	$(PYTHON) doc/mismatch.py build/mismatch "$(MISMATCH)" build/mismatch_band1_lsb "$(MISMATCH_LOWER)" > doc/mismatch.md.new
 	mv doc/mismatch.md.new doc/mismatch.md
 
 # ssb at tt over the clock duty, at the nominal clock swing; failing points are recorded, not fatal

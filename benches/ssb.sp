@@ -25,7 +25,9 @@ let bbi = v(bbip) - v(bbin)
 let idd = -i(vsup)
 let band_pin = 0*out + bandlevel
 let lsb_pin = 0*out + lsblevel
-wrdata ssb.txt out bbi idd band_pin lsb_pin
+let lo_i = v(xdut.loip) - v(xdut.loin)
+let lo_q = v(xdut.loqp) - v(xdut.loqn)
+wrdata ssb.txt out bbi idd band_pin lsb_pin lo_i lo_q
 
 * on switch, gate over the lowest output
 let outlow = (v(rfp) + v(rfn) - abs(v(rfp) - v(rfn))) / 2

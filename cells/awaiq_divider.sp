@@ -39,8 +39,9 @@ xclock vdd vss mop mon secondbias ck2p ck2n awaiq_clockbuf
 xclockdummy vdd vss sop son secondbias dummyp dummyn awaiq_clockbuf
 
 * dummy load, the clock pairs of the second stage
-xdummyloadp dummyp vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-xdummyloadn dummyn vss sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* 53 fF gives the dummy's drains the clock buffer's swing in band 1
+xdummyloadp dummyp vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdummyloadn dummyn vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * second stage, runs in band 1
 * master gives i, slave gives q, as in the first stage

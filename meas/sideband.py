@@ -94,6 +94,27 @@ def ssb(record, start, stop):
     }
 
 
+def lo_phase(record, start, stop):
+    """Lag of the Q LO behind the I LO at the LO's fundamental, in degrees from 0 to 360.
+
+    record holds time, lo_i and lo_q (the differential LO lines) and the mode pins. Each LO must
+    carry a fundamental of at least half its half swing at the band's LO frequency, else it is
+    missing or runs at another frequency and the figure is void.
+    """
+    time = record["time"]
+    plan = Plan.of(record)
+    inside = (time >= start) & (time <= stop)
+    phasors = []
+    for name in ("lo_i", "lo_q"):
+        phasor = tones(time, record[name], start, stop, [plan.lo])[0]
+        half_swing = np.ptp(record[name][inside]) / 2
+        if not abs(phasor) >= 0.5 * half_swing > 0:
+            raise RecordError(f"the column {name} holds no LO at {plan.lo / 1e6:g} MHz")
+        phasors.append(phasor)
+    lo_i, lo_q = phasors
+    return {"lo_phase_deg": math.degrees(np.angle(lo_i / lo_q)) % 360}
+
+
 def common_period(frequency):
     """Shortest time that holds whole periods of the tone and of the ripple, or None up to LONGEST."""
     if not frequency > 0:

@@ -4,8 +4,8 @@ from pathlib import Path
 import pytest
 
 from meas.record import RecordError, read
-from meas.sideband import RIPPLE_COLUMNS, ripple, ssb, worst
-from meas.ssb import COLUMNS
+from meas.sideband import RIPPLE_COLUMNS, lo_phase, ripple, ssb, worst
+from meas.ssb import COLUMNS, LO_COLUMNS
 
 CASES = Path(__file__).parent / "cases"
 WINDOW = (40e-9, 80e-9)
@@ -13,6 +13,10 @@ WINDOW = (40e-9, 80e-9)
 
 def ssb_of(name):
     return ssb(read(CASES / name, COLUMNS), *WINDOW)
+
+
+def lo_phase_of(name):
+    return lo_phase(read(CASES / name, [*LO_COLUMNS, "band_pin", "lsb_pin"]), *WINDOW)["lo_phase_deg"]
 
 
 def ripple_of(name):
@@ -98,6 +102,29 @@ def test_mode_pin_must_be_a_level(tmp_path):
         ssb(record, *WINDOW)
 
 
+@pytest.mark.parametrize("name, lag", [("ssb_known.txt", 91.0), ("ssb_band1_known.txt", 91.0),
+                                       ("ssb_lsb_known.txt", 269.0), ("ssb_band1_lsb_known.txt", 268.5)])
+def test_lo_phase_known(name, lag):
+    assert lo_phase_of(name) == pytest.approx(lag, abs=0.01)
+
+
+def test_lo_phase_fails_without_a_q_lo():
+    with pytest.raises(RecordError, match="lo_q holds no LO"):
+        lo_phase_of("ssb_lo_missing.txt")
+
+
+def test_lo_phase_fails_at_the_other_band():
+    record = read(CASES / "ssb_known.txt", [*LO_COLUMNS, "band_pin", "lsb_pin"])
+    record["band_pin"][:] = 1
+    with pytest.raises(RecordError, match="no LO at 500 MHz"):
+        lo_phase(record, *WINDOW)
+
+
+def test_lo_phase_fails_on_a_short_record():
+    with pytest.raises(RecordError):
+        lo_phase_of("ssb_truncated.txt")
+
+
 def test_ripple_spur_known():
     figures = ripple_of("ripple_known.txt")
     assert figures["spur_dbc"] == pytest.approx(-45.0, abs=0.1)
@@ -145,7 +172,7 @@ def test_ssb_command_prints_every_figure(capsys):
 
     assert command.main(["ssb", str(CASES / "ssb_known.txt")]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert set(printed) == {"gain_db", "image_rejection_db", "carrier_dbc", "cim3_dbc", "wanted_margin_db", "idd_ma"}
+    assert set(printed) == {"gain_db", "image_rejection_db", "carrier_dbc", "cim3_dbc", "wanted_margin_db", "idd_ma", "lo_phase_deg"}
 
 
 def test_ssb_command_fails_without_the_mode_pins(tmp_path):
@@ -154,6 +181,16 @@ def test_ssb_command_fails_without_the_mode_pins(tmp_path):
     lines = (CASES / "ssb_known.txt").read_text().splitlines()
     keep = [index for index, name in enumerate(lines[0].split()) if not name.endswith("_pin")]
     path = tmp_path / "no_mode.txt"
+    path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
+    assert command.main(["ssb", str(path)]) != 0
+
+
+def test_ssb_command_fails_without_the_lo_lines(tmp_path):
+    from meas import ssb as command
+
+    lines = (CASES / "ssb_known.txt").read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if not name.startswith("lo_")]
+    path = tmp_path / "no_lo.txt"
     path.write_text("\n".join(" ".join(line.split()[index] for index in keep) for line in lines) + "\n")
     assert command.main(["ssb", str(path)]) != 0
 

@@ -49,13 +49,26 @@ def ssb_output(t, wanted=0.22, image_db=-30.0, carrier_db=-35.0, cim3_db=-50.0, 
             + 0.05 * np.cos(2 * math.pi * 3 * (lo + side * TONE) * t))
 
 
-def ssb_case(stop, seed, swapped=False, band=0, lsb=0):
-    """An ssb record of the mode; swapped gives the other sideband than the mode expects."""
+def lo_wave(t, lo, lag_deg):
+    """A limited LO line of 0.5 V swing with 3 % second harmonic, lagging by lag_deg."""
+    phase = 2 * math.pi * lo * t - math.radians(lag_deg)
+    return 0.25 * np.tanh(3 * np.cos(phase)) + 0.015 * np.cos(2 * phase + 0.4)
+
+
+def ssb_case(stop, seed, swapped=False, band=0, lsb=0, lo_lag=None):
+    """An ssb record of the mode; swapped gives the other sideband than the mode expects.
+
+    Q lags I by lo_lag degrees, by 91 in the upper sideband and 269 in the lower one unless given.
+    """
     t = times(stop, seed)
     lower = bool(lsb) != swapped
-    out = ssb_output(t, swapped=lower, lo=LO / 2 ** band)
+    lo = LO / 2 ** band
+    out = ssb_output(t, swapped=lower, lo=lo)
+    if lo_lag is None:
+        lo_lag = 269.0 if lsb else 91.0
     return with_mode({"time": t, "out": out, "bbi": 0.2 * np.cos(2 * math.pi * TONE * t),
-                      "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t)}, band, lsb)
+                      "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t),
+                      "lo_i": lo_wave(t, lo, 0.0), "lo_q": lo_wave(t, lo, lo_lag)}, band, lsb)
 
 
 def window_case(seed, opens, wanted, image_db):
@@ -98,6 +111,10 @@ def main():
     write("ssb_lsb_known.txt", ssb_case(80e-9, 10, lsb=1))
     write("ripple_250mhz_known.txt", ripple_case(11, spur_db=-43.0, frequency=250e6))
     write("ripple_band1_known.txt", ripple_case(12, spur_db=-47.0, frequency=125e6, band=1))
+    write("ssb_band1_lsb_known.txt", ssb_case(80e-9, 17, band=1, lsb=1, lo_lag=268.5))
+    flat = ssb_case(80e-9, 18)
+    flat["lo_q"] = 0.9 + 0 * flat["lo_q"]
+    write("ssb_lo_missing.txt", flat)
     # 10 MHz needs a 200 ns window, but the record is laid out for 80 ns
     write("ripple_10mhz_short.txt", ripple_case(13, frequency=10e6))
     write("ripple_incoherent.txt", ripple_case(14, frequency=33.3e6))

@@ -10,7 +10,7 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xgm.xsourcep | pfet_01v8 | 96 | met |
 | xbranchi.xgm.xsourcen | pfet_01v8 | 96 | met |
 | xbranchi.xgm.xcascoden | nfet_01v8_lvt | 117 | met |
-| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 118 | met |
+| xbranchi.xgm.xcascodep | nfet_01v8_lvt | 117 | met |
 | xbranchi.xcmfb.xtail | nfet_01v8 | 122 | met |
 | xdivider.xmaster.xtail | nfet_01v8 | 145 | met |
 | xdivider.xslave.xtail | nfet_01v8 | 145 | met |
@@ -18,12 +18,12 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xcmfb.xreference | nfet_01v8 | 151 | met |
 | xdivider.xmaster.xct | nfet_01v8 | 155 | met |
 | xdivider.xslave.xct | nfet_01v8 | 155 | met |
-| xdivider.xslave.xsinkband | nfet_01v8 | 156 | met |
-| xdivider.xmaster.xsinkband | nfet_01v8 | 156 | met |
-| xdivider.xslave.xsink | nfet_01v8 | 156 | met |
-| xdivider.xmaster.xsink | nfet_01v8 | 156 | met |
 | xdivider.xslave.xch | nfet_01v8 | 156 | met |
 | xdivider.xmaster.xch | nfet_01v8 | 156 | met |
+| xdivider.xslave.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsinkband | nfet_01v8 | 156 | met |
+| xdivider.xslave.xsink | nfet_01v8 | 157 | met |
+| xdivider.xmaster.xsink | nfet_01v8 | 157 | met |
 | xdivider.xbufi.xtailfirst | nfet_01v8 | 168 | met |
 | xdivider.xbufq.xtailfirst | nfet_01v8 | 168 | met |
 | xbranchi.xgm.xsinkn | nfet_01v8 | 175 | met |
@@ -33,10 +33,10 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xmaster.xhp | nfet_01v8 | 266 | met |
 | xdivider.xslave.xhp | nfet_01v8 | 266 | met |
 | xdivider.xmaster.xhn | nfet_01v8 | 266 | met |
-| xdivider.xbufi.xfirstn | nfet_01v8 | 272 | met |
-| xdivider.xbufq.xfirstp | nfet_01v8 | 272 | met |
-| xdivider.xbufq.xfirstn | nfet_01v8 | 272 | met |
-| xdivider.xbufi.xfirstp | nfet_01v8 | 273 | met |
+| xdivider.xbufi.xfirstn | nfet_01v8 | 273 | met |
+| xdivider.xbufq.xfirstp | nfet_01v8 | 273 | met |
+| xdivider.xbufq.xfirstn | nfet_01v8 | 274 | met |
+| xdivider.xbufi.xfirstp | nfet_01v8 | 274 | met |
 | xbranchi.xcmfb.xreplicap | nfet_01v8 | 277 | met |
 | xbranchi.xcmfb.xreplican | nfet_01v8 | 277 | met |
 | xdivider.xslave.xhn | nfet_01v8 | 283 | met |
@@ -45,8 +45,8 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xslave.xdp | nfet_01v8 | 369 | met |
 | xdivider.xmaster.xdn | nfet_01v8 | 369 | met |
 | xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 448 | met |
-| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 448 | met |
 | xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 448 | met |
+| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 448 | met |
 | xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 448 | met |
 | xbranchi.xgm.xshiftsinkn | nfet_01v8 | 531 | met |
 | xbranchi.xgm.xshiftsinkp | nfet_01v8 | 531 | met |
@@ -62,7 +62,7 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xgm.xinputn | nfet_01v8_lvt | 836 | met |
 | xbranchi.xgm.xshiftp | nfet_01v8_lvt | 870 | met |
 | xbranchi.xgm.xshiftn | nfet_01v8_lvt | 870 | met |
-| xdivider.xckin.xsink | nfet_01v8 | 983 | met |
+| xdivider.xckin.xsink | nfet_01v8 | 984 | met |
 | xbranchi.xcmfb.xsensediode | pfet_01v8 | 985 | met |
 | xbranchi.xcmfb.xreferencediode | pfet_01v8 | 989 | met |
 | xbranchi.xcmfb.xloaddiode | pfet_01v8 | 1023 | met |
@@ -70,10 +70,10 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufq.xlevelsink | nfet_01v8 | 1080 | met |
 | xbranchi.xcmfb.xpush | pfet_01v8 | 1130 | met |
 | xbranchi.xgm.xpdiode | pfet_01v8 | 1140 | met |
-| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
-| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondn | nfet_01v8 | - | off in the window |
@@ -88,10 +88,10 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xmaster2.xfollowp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xmaster2.xfollown | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xfirstcrossp | nfet_01v8 | - | off in the window |
-| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
-| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xclockdummy.xinp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xclockdummy.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xmaster2.xdp | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xdn | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xdp | nfet_01v8 | - | off in the window |
@@ -102,13 +102,13 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xslave2.xhn | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufq.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
-| xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
@@ -118,8 +118,8 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufq.xtailfirstcross | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xtail | nfet_01v8 | - | off in the window |
-| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xclock.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xsink | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xsink | nfet_01v8 | - | off in the window |
 | xdivider.xclock.xlevelsink | nfet_01v8 | - | off in the window |
@@ -128,8 +128,8 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufi.xsecondcrossn | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownsecondlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownfirstlower | nfet_01v8 | - | closed switch, V_DS under 20 mV |
-| xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
+| xdivider.xbufq.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufq.xdownsecondcrossband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xbufi.xdownsecondband | nfet_01v8 | - | closed switch, V_DS under 20 mV |
 | xdivider.xseconddown | nfet_01v8 | - | closed switch, V_DS under 20 mV |
@@ -159,7 +159,7 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xgm.xmirrorp | nfet_01v8 | 62 | met |
 | xbranchi.xgm.xsourcep | pfet_01v8 | 79 | met |
 | xbranchi.xgm.xsourcen | pfet_01v8 | 79 | met |
-| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 81 | met |
+| xbranchi.xgm.xcascoden | nfet_01v8_lvt | 80 | met |
 | xbranchi.xgm.xcascodep | nfet_01v8_lvt | 81 | met |
 | xbranchi.xgm.xsinkp | nfet_01v8 | 84 | met |
 | xbranchi.xgm.xsinkn | nfet_01v8 | 84 | met |
@@ -170,12 +170,12 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xbranchi.xcmfb.xreference | nfet_01v8 | 150 | met |
 | xdivider.xmaster.xct | nfet_01v8 | 155 | met |
 | xdivider.xslave.xct | nfet_01v8 | 155 | met |
+| xdivider.xslave.xch | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xch | nfet_01v8 | 156 | met |
 | xdivider.xslave.xsinkband | nfet_01v8 | 156 | met |
 | xdivider.xmaster.xsinkband | nfet_01v8 | 156 | met |
 | xdivider.xslave.xsink | nfet_01v8 | 156 | met |
-| xdivider.xmaster.xsink | nfet_01v8 | 156 | met |
-| xdivider.xslave.xch | nfet_01v8 | 156 | met |
-| xdivider.xmaster.xch | nfet_01v8 | 156 | met |
+| xdivider.xmaster.xsink | nfet_01v8 | 157 | met |
 | xdivider.xbufi.xtailfirst | nfet_01v8 | 168 | met |
 | xdivider.xbufq.xtailfirst | nfet_01v8 | 168 | met |
 | xbranchi.xcmfb.xreplicap | nfet_01v8 | 262 | met |
@@ -183,13 +183,13 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xmaster.xhp | nfet_01v8 | 266 | met |
 | xdivider.xslave.xhp | nfet_01v8 | 266 | met |
 | xdivider.xmaster.xhn | nfet_01v8 | 266 | met |
-| xdivider.xbufi.xfirstn | nfet_01v8 | 272 | met |
-| xdivider.xbufq.xfirstp | nfet_01v8 | 273 | met |
-| xdivider.xbufq.xfirstn | nfet_01v8 | 273 | met |
-| xdivider.xbufi.xfirstp | nfet_01v8 | 273 | met |
+| xdivider.xbufi.xfirstn | nfet_01v8 | 273 | met |
+| xdivider.xbufq.xfirstp | nfet_01v8 | 274 | met |
+| xdivider.xbufi.xfirstp | nfet_01v8 | 274 | met |
+| xdivider.xbufq.xfirstn | nfet_01v8 | 275 | met |
 | xdivider.xslave.xhn | nfet_01v8 | 283 | met |
-| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 345 | met |
-| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 345 | met |
+| xbranchi.xquad.xswitchpp | nfet_01v8_lvt | 346 | met |
+| xbranchi.xquad.xswitchnn | nfet_01v8_lvt | 346 | met |
 | xbranchi.xquad.xswitchpn | nfet_01v8_lvt | 346 | met |
 | xbranchi.xquad.xswitchnp | nfet_01v8_lvt | 346 | met |
 | xdivider.xslave.xdn | nfet_01v8 | 369 | met |
@@ -218,14 +218,14 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufi.xlevelsink | nfet_01v8 | 1080 | met |
 | xbranchi.xcmfb.xpush | pfet_01v8 | 1122 | met |
 | xbranchi.xgm.xpdiode | pfet_01v8 | 1140 | met |
-| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
-| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xct | nfet_01v8 | - | off in the window |
-| xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
-| xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xmaster2.xct | nfet_01v8 | - | off in the window |
+| xdivider.xslave2.xch | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondn | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondcrossp | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondn | nfet_01v8 | - | off in the window |
+| xdivider.xbufi.xsecondcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondp | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xsecondcrossn | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xfirstcrossn | nfet_01v8 | - | off in the window |
@@ -235,11 +235,11 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xslave2.xfollown | nfet_01v8_lvt | - | off in the window |
 | xdivider.xmaster2.xfollowp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xmaster2.xfollown | nfet_01v8_lvt | - | off in the window |
-| xdivider.xbufi.xfirstcrossp | nfet_01v8 | - | off in the window |
-| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
-| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xclockdummy.xinp | nfet_01v8_lvt | - | off in the window |
 | xdivider.xclockdummy.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinn | nfet_01v8_lvt | - | off in the window |
+| xdivider.xclock.xinp | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufi.xfirstcrossp | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xdp | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xdn | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xdp | nfet_01v8 | - | off in the window |
@@ -250,13 +250,13 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xslave2.xhn | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufq.xpassfirstlower | nfet_01v8_lvt | - | off in the window |
-| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xpasssecond | nfet_01v8_lvt | - | off in the window |
+| xdivider.xbufq.xpasssecond | nfet_01v8_lvt | - | off in the window |
 | xdivider.xsecondpass | nfet_01v8_lvt | - | off in the window |
 | xdivider.xbufi.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xtailsecondcross | nfet_01v8 | - | off in the window |
-| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xtailsecondcross | nfet_01v8 | - | off in the window |
+| xdivider.xbufq.xtailsecond | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstband | nfet_01v8 | - | off in the window |
 | xdivider.xbufq.xdownfirstupper | nfet_01v8 | - | off in the window |
 | xdivider.xbufi.xdownfirstband | nfet_01v8 | - | off in the window |
@@ -266,8 +266,8 @@ ss, -40 C, 1.62 V, window 40 to 80 ns, divider and I branch (the Q branch is ali
 | xdivider.xbufq.xtailfirstcross | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xtail | nfet_01v8 | - | off in the window |
-| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xclock.xtail | nfet_01v8 | - | off in the window |
+| xdivider.xclockdummy.xtail | nfet_01v8 | - | off in the window |
 | xdivider.xmaster2.xsink | nfet_01v8 | - | off in the window |
 | xdivider.xslave2.xsink | nfet_01v8 | - | off in the window |
 | xdivider.xclock.xlevelsink | nfet_01v8 | - | off in the window |
