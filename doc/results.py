@@ -1,7 +1,7 @@
 """Writes the README's results table from the last signoff runs: python3 doc/results.py [OUT_FOLDER ...].
 
-Each OUT_FOLDER is a configuration's run folder (default build/signoff/awaiq and
-build/signoff/awaiq_branch). The table replaces the lines between the two results markers in
+Each OUT_FOLDER is a configuration's run folder (default build/signoff/awaiq,
+build/signoff/awaiq_branch and build/signoff/awaiq_hot). The table replaces the lines between the two results markers in
 README.md. A figure's source is the extracted core where its run simulated the extraction of
 the drawn core, which the heading of awaiq_branch in the run folder's cells.spice shows.
 """
@@ -21,14 +21,21 @@ BEGIN, END = "<!-- results: written by doc/results.py -->", "<!-- end of results
 
 
 CONFIGURATIONS = {"awaiq": ("signoff/awaiq.limits.toml", "signoff/awaiq.toml"),
-                  "awaiq_branch": ("signoff/awaiq_branch.limits.toml", "signoff/awaiq_branch.toml")}
+                  "awaiq_branch": ("signoff/awaiq_branch.limits.toml", "signoff/awaiq_branch.toml"),
+                  "awaiq_hot": (None, "signoff/awaiq_hot.toml")}
 EXTRACTED = re.compile(r"(?m)^\* awaiq_branch, extracted")
 
 
 def rows(name):
     limits, config = CONFIGURATIONS[name]
-    found = tomllib.loads((ROOT / limits).read_text())["spec"]
+    found = tomllib.loads((ROOT / limits).read_text())["spec"] if limits else []
     return found + tomllib.loads((ROOT / config).read_text()).get("spec", [])
+
+
+def corners(name):
+    """The corners of a configuration that has its own, else the specification's three."""
+    own = [corner["name"] for corner in tomllib.loads((ROOT / CONFIGURATIONS[name][1]).read_text()).get("corner", [])]
+    return tuple(own) or CORNERS
 
 
 def source(folder, row, entry):
@@ -67,24 +74,31 @@ def farthest(row, values):
 
 
 def table(folders):
-    lines = ["| Row | Limit | tt | slow | fast | Source | Run |", "|---|---|---|---|---|---|---|"]
+    """One table for the configurations at the specification's corners, and one for each other set of corners."""
+    groups = {}
     for folder in folders:
-        found = {}
-        with open(folder / "spec/values.csv", newline="") as stream:
-            for entry in csv.DictReader(stream):
-                found.setdefault(entry["row"], []).append(entry)
-        lines += body(folder, found)
-    return "\n".join(lines)
+        groups.setdefault(corners(folder.name), []).append(folder)
+    tables = []
+    for names, members in groups.items():
+        lines = ["| Row | Limit | " + " | ".join(names) + " | Source | Run |", "|---|---|" + "---|" * len(names) + "---|---|"]
+        for folder in members:
+            found = {}
+            with open(folder / "spec/values.csv", newline="") as stream:
+                for entry in csv.DictReader(stream):
+                    found.setdefault(entry["row"], []).append(entry)
+            lines += body(folder, found, names)
+        tables.append("\n".join(lines))
+    return "\n\n".join(tables)
 
 
-def body(folder, found):
+def body(folder, found, names=CORNERS):
     lines = []
     for row in rows(folder.name):
         limit = " and ".join(f"{word} {row[key]:g} {row.get('unit', '')}".strip() for word, key in (("at least", "min"), ("at most", "max")) if key in row)
         name = f"`{row['name']}`" + (f", {row['about']}" if "about" in row else "")
         entries = found.get(row["name"], [])
         cells = []
-        for corner in CORNERS:
+        for corner in names:
             values = [float(entry["value"]) for entry in entries if entry["where"].split()[0] == corner]
             cells.append(f"{farthest(row, values):.4g}" if values else "")
         if row.get("samples") and entries:
@@ -96,7 +110,7 @@ def body(folder, found):
 
 
 def main(argv):
-    folders = [Path(word) for word in argv[1:]] or [ROOT / "build/signoff/awaiq", ROOT / "build/signoff/awaiq_branch"]
+    folders = [Path(word) for word in argv[1:]] or [ROOT / "build/signoff" / name for name in CONFIGURATIONS]
     readme = (ROOT / "README.md").read_text()
     pattern = re.compile(re.escape(BEGIN) + ".*?" + re.escape(END), re.S)
     if not pattern.search(readme):
