@@ -173,8 +173,9 @@ def main(argv):
         "",
         "Each mode's spread is fitted from the figures that the ssb bench prints for every sample. The input offset "
         f"sigma per channel takes the carrier as the root-sum of the I and Q offsets over the {BASEBAND_MV:.0f} mV "
-        "baseband. The I/Q phase is the lag of the Q LO behind the I LO at the LO's fundamental (`lo_phase_deg`), "
-        "less 90 degrees in the upper sideband and 270 degrees in the lower one. The gain error of each sample is the "
+        "baseband. The I/Q phase is the mean lag of the Q LO's zero crossings behind the I LO's, rising and falling, "
+        "in the ssb window (`lo_phase_deg`, as the divider bench measures it), less 90 degrees in the upper sideband "
+        "and 270 degrees in the lower one. The gain error of each sample is the "
         "one that, with that phase error, gives the sample's image suppression, and its root-mean-square holds any "
         "phase error that arises outside the LO. Where the LO's phase error alone gives more image than was measured, "
         "the sample's gain error counts as zero. The plan allows 0.5 degree and 0.5 % sigma.",

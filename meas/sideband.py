@@ -4,7 +4,7 @@ import math
 
 import numpy as np
 
-from .record import RecordError, db, mean, tones
+from .record import RecordError, check, db, mean, tones
 
 LO = 1.0e9
 TONE = 25.0e6
@@ -94,25 +94,40 @@ def ssb(record, start, stop):
     }
 
 
-def lo_phase(record, start, stop):
-    """Lag of the Q LO behind the I LO at the LO's fundamental, in degrees from 0 to 360.
+def zero_crossings(time, values, rising):
+    """Times at which values crosses zero upwards (rising) or downwards, by linear interpolation."""
+    sign = values >= 0
+    index = np.flatnonzero(sign[1:] & ~sign[:-1] if rising else ~sign[1:] & sign[:-1])
+    return time[index] - values[index] * (time[index + 1] - time[index]) / (values[index + 1] - values[index])
 
-    record holds time, lo_i and lo_q (the differential LO lines) and the mode pins. Each LO must
-    carry a fundamental of at least half its half swing at the band's LO frequency, else it is
-    missing or runs at another frequency and the figure is void.
+
+def lo_phase(record, start, stop):
+    """Lag of the Q LO behind the I LO, in degrees of the LO period from 0 to 360.
+
+    record holds time, lo_i and lo_q (the differential LO lines) and the mode pins. Each I zero
+    crossing from start to one LO period before stop is paired with the next Q crossing of the same
+    direction, and rising and falling pairs are averaged, so an offset on either line cancels.
+    Each line must cross zero once in each direction in every LO period of the window, else it is
+    missing, ringing or at another frequency than the band pin gives, and the figure is void.
     """
     time = record["time"]
     plan = Plan.of(record)
-    inside = (time >= start) & (time <= stop)
-    phasors = []
-    for name in ("lo_i", "lo_q"):
-        phasor = tones(time, record[name], start, stop, [plan.lo])[0]
-        half_swing = np.ptp(record[name][inside]) / 2
-        if not abs(phasor) >= 0.5 * half_swing > 0:
-            raise RecordError(f"the column {name} holds no LO at {plan.lo / 1e6:g} MHz")
-        phasors.append(phasor)
-    lo_i, lo_q = phasors
-    return {"lo_phase_deg": math.degrees(np.angle(lo_i / lo_q)) % 360}
+    period = 1 / plan.lo
+    check(time, [record["lo_i"], record["lo_q"]], start, stop)
+    expected = int(round((stop - start) / period))
+    lags = []
+    for rising in (True, False):
+        found = {}
+        for name in ("lo_i", "lo_q"):
+            times = zero_crossings(time, record[name], rising)
+            found[name] = times[(times >= start) & (times < stop)]
+            if len(found[name]) != expected:
+                raise RecordError(f"the column {name} crosses zero {len(found[name])} times {'up' if rising else 'down'} in the window, "
+                                  f"where an LO at {plan.lo / 1e6:g} MHz crosses {expected} times")
+        for crossing in found["lo_i"][found["lo_i"] < stop - period]:
+            later = found["lo_q"][found["lo_q"] > crossing]
+            lags.append(later[0] - crossing)
+    return {"lo_phase_deg": 360 * float(np.mean(lags)) / period}
 
 
 def common_period(frequency):

@@ -109,14 +109,14 @@ def test_lo_phase_known(name, lag):
 
 
 def test_lo_phase_fails_without_a_q_lo():
-    with pytest.raises(RecordError, match="lo_q holds no LO"):
+    with pytest.raises(RecordError, match="lo_q crosses zero 0 times"):
         lo_phase_of("ssb_lo_missing.txt")
 
 
 def test_lo_phase_fails_at_the_other_band():
     record = read(CASES / "ssb_known.txt", [*LO_COLUMNS, "band_pin", "lsb_pin"])
     record["band_pin"][:] = 1
-    with pytest.raises(RecordError, match="no LO at 500 MHz"):
+    with pytest.raises(RecordError, match="crosses zero 40 times up .* at 500 MHz crosses 20 times"):
         lo_phase(record, *WINDOW)
 
 

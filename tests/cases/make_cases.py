@@ -49,16 +49,21 @@ def ssb_output(t, wanted=0.22, image_db=-30.0, carrier_db=-35.0, cim3_db=-50.0, 
             + 0.05 * np.cos(2 * math.pi * 3 * (lo + side * TONE) * t))
 
 
-def lo_wave(t, lo, lag_deg):
-    """A limited LO line of 0.5 V swing with 3 % second harmonic, lagging by lag_deg."""
+def lo_wave(t, lo, lag_deg, offset=0.0):
+    """A limited LO line of 0.5 V swing with 3 % third harmonic, lagging by lag_deg.
+
+    The waveform has half-wave symmetry, so its rising and falling edges are equally steep and an
+    offset moves their crossings by equal times in opposite directions.
+    """
     phase = 2 * math.pi * lo * t - math.radians(lag_deg)
-    return 0.25 * np.tanh(3 * np.cos(phase)) + 0.015 * np.cos(2 * phase + 0.4)
+    return 0.25 * np.tanh(3 * np.cos(phase)) + 0.015 * np.cos(3 * phase + 0.4) + offset
 
 
 def ssb_case(stop, seed, swapped=False, band=0, lsb=0, lo_lag=None):
     """An ssb record of the mode; swapped gives the other sideband than the mode expects.
 
     Q lags I by lo_lag degrees, by 91 in the upper sideband and 269 in the lower one unless given.
+    Q carries a 20 mV offset, which moves its rising and falling crossings apart by about 3 degrees.
     """
     t = times(stop, seed)
     lower = bool(lsb) != swapped
@@ -68,7 +73,7 @@ def ssb_case(stop, seed, swapped=False, band=0, lsb=0, lo_lag=None):
         lo_lag = 269.0 if lsb else 91.0
     return with_mode({"time": t, "out": out, "bbi": 0.2 * np.cos(2 * math.pi * TONE * t),
                       "idd": 9.5e-3 + 0.4e-3 * np.sin(2 * math.pi * LO * t),
-                      "lo_i": lo_wave(t, lo, 0.0), "lo_q": lo_wave(t, lo, lo_lag)}, band, lsb)
+                      "lo_i": lo_wave(t, lo, 0.0), "lo_q": lo_wave(t, lo, lo_lag, 0.02)}, band, lsb)
 
 
 def window_case(seed, opens, wanted, image_db):
