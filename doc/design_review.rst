@@ -193,6 +193,11 @@ The plan was reviewed before any design by reviewers who had only the specificat
      - high
      - Counter-IM3 rows in the lower sideband in both bands at every corner, and in all four modes at the hot crossings; the sideband-dependent term found and cut, or outweighed by a more linear transconductor.
      - Rows ``counter_im3_lsb`` and ``counter_im3_band1_lsb`` (with ``function_band1_lsb`` and ``image_suppression_band1_lsb`` on the same runs) in ``signoff/awaiq.toml``; ``signoff/awaiq_hot.toml``, row ``counter_im3_hot`` at slow_hot and fast_high_rc in both bands and sidebands; ``doc/design_notes.rst``, Counter-IM3 in the lower sideband (the quads' LO-phase term, cut with 0.2 um switches and a 0.8 pF hold, and a 20 pF follower bypass in the transconductor)
+   * - E2
+     - Band 1's I/Q phase sigma is 1.17 degrees against the plan's 0.5, which leaves its image with mismatch at 29.86 dB over 100 seeds, the thinnest margin of the design.
+     - high
+     - Larger second-stage and clock-buffer pairs from the current left in the band-1 budget; the 100-seed run prints the fitted phase sigma of each band; pending while above 0.5 degree.
+     - ``cells/awaiq_clockbuf.sp`` and ``cells/awaiq_secondlatch.sp``; ``doc/design_notes.rst``, Band-1 I/Q phase spread (the attempts and the 48-seed divider run); ``benches/ssb.sp`` and ``meas/sideband.py`` (``lo_phase_deg``, with tests in ``tests/test_meas.py``); ``make mismatch`` with ``doc/mismatch.py`` (phase and gain sigma of each band, band 1 in the lower sideband, ``doc/mismatch.md``); rows ``image_suppression_mismatch_band1`` and ``supply_current_band1``
    * - E3
      - The transconductors' sink and mirror gates float up in power-down, so the fast corner draws 2.01 uA, entering power-down takes 30 ms to settle, and the power-down row at the other corners gates nothing.
      - medium
