@@ -979,13 +979,13 @@ def plots_text(sheet):
     points = ", ".join((f"at least {sheet.p1db[corner]:.4g}" if sheet.beyond[corner] else f"{sheet.p1db[corner]:.4g}") + f" mV at {corner}" for corner in corners)
     text += heading("Compression")
     text += [
-        f"The input 1 dB compression point is {measured} of differential peak baseband, "
+        f"The circuit's input 1 dB compression point is {measured} of differential peak baseband, "
         f"from whole-circuit ssb runs over the amplitude ({source}, ``{command}``, run by ``make compression``), "
-        f"against the stretch target of {limit_text(row)} mV. These transistor figures are the datasheet's.",
+        f"against the stretch target of {limit_text(row)} mV.",
         "",
-        f"The model's figure (row ``{row['name']}``) is {points}, and it is not yet true: its cubic is fitted up to 400 mV "
-        "and does not compress by 1 dB within its sweep, while the transistors compress as the dots show. "
-        "A point at the end of the model's sweep means that its gain has not fallen 1 dB within the sweep.",
+        f"The model's figure (row ``{row['name']}``), {points}, is the model's alone, because its cubic is fitted only up to 400 mV"
+        + (" and does not compress by 1 dB within the model's sweep; \"at least\" gives the end of that sweep."
+           if any(sheet.beyond.values()) else "."),
         "",
         "The model's third-order term is fitted to the transconductor's gain against amplitude at the 25 MHz tone up to 400 mV, "
         "and the crosses are that transconductor's own gain and third harmonic on transistors, from the same bench. "
