@@ -977,11 +977,15 @@ def plots_text(sheet):
     measured = ", ".join((f"beyond {swept[corner][0]:.4g}" if swept[corner][1] else f"{swept[corner][0]:.4g}") + f" mV at {corner}"
                          for corner in corners if corner in swept)
     points = ", ".join((f"at least {sheet.p1db[corner]:.4g}" if sheet.beyond[corner] else f"{sheet.p1db[corner]:.4g}") + f" mV at {corner}" for corner in corners)
+    settings = dict(re.findall(r"--at\s+(band|lsb)=(\S+)", command))
+    if set(settings) != {"band", "lsb"} or any("," in value for value in settings.values()):
+        raise InputError(f"the amplitude sweep's command sets no single band and sideband: {command}")
+    mode = f"band {settings['band']}, {'lower' if float(settings['lsb']) else 'upper'} sideband"
     text += heading("Compression")
     text += [
-        f"The circuit's input 1 dB compression point is {measured} of differential peak baseband, "
+        f"The circuit's input 1 dB compression point is {measured} of differential peak baseband at {mode}, "
         f"from whole-circuit ssb runs over the amplitude ({source}, ``{command}``, run by ``make compression``), "
-        f"against the stretch target of {limit_text(row)} mV.",
+        f"against the stretch target of {limit_text(row)} mV. The other modes were not swept.",
         "",
         f"The model's figure (row ``{row['name']}``), {points}, is the model's alone, because its cubic is fitted only up to 400 mV"
         + (" and does not compress by 1 dB within the model's sweep; \"at least\" gives the end of that sweep."

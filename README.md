@@ -97,7 +97,7 @@ Six longer runs are make targets, and each writes its table in `doc/` with the c
 | AM (%/V) | sidebands of 10 mV, 62.5 MHz supply ripple at the output | 10.9 | 8.7 | 17.8 |
 | PM (mrad/V) | as AM | 211 | 322 | 140 |
 
-GAIN_ERROR and the offsets come out at zero within rounding without mismatch. The model runs at band 0 and the upper sideband. Its gain agrees with the transistor ssb to 0.007, 0.010 and 0.090 dB at tt, slow and fast, and Verilator and Icarus agree to 3e-13 dB. The model holds the gain, image and ripple figures. Its cubic is fitted up to 400 mV and does not compress by 1 dB within the 800 mV sweep, so `input_p1db` reads at least 800 mV; the circuit compresses by 1 dB at 704, 757 and 607 mV of differential peak baseband at tt, slow and fast (`make compression`, `doc/compression.md`, extracted core, other blocks schematic). The transconductor's third harmonic at the tone is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 (-63 dBc at tt) reads well below the transistor figure and the row `counter_im3` stays on the transistors. The LO's own edge delay gives only 38 mrad/V of PM at tt, so PM is taken at the output. The planted fault `tests/faults/q_gm_bias_finger.patch` draws the Q transconductor's bias sink as one finger, and the model's image suppression falls to 14.6 to 16.6 dB over the corners through the gain error that it reads. The other figures here are from `signoff run signoff/awaiq.toml`.
+GAIN_ERROR and the offsets come out at zero within rounding without mismatch. The model runs at band 0 and the upper sideband. Its gain agrees with the transistor ssb to 0.007, 0.010 and 0.090 dB at tt, slow and fast, and Verilator and Icarus agree to 3e-13 dB. The model holds the gain, image and ripple figures. Its cubic is fitted up to 400 mV and does not compress by 1 dB within the 800 mV sweep, so `input_p1db` reads at least 800 mV; the circuit compresses by 1 dB at 704, 757 and 607 mV of differential peak baseband at tt, slow and fast, at band 0, upper sideband, the only mode swept (`make compression`, `doc/compression.md`, extracted core, other blocks schematic). The transconductor's third harmonic at the tone is mostly in quadrature with the fundamental, which a memoryless cubic cannot hold, so the model's counter-IM3 (-63 dBc at tt) reads well below the transistor figure and the row `counter_im3` stays on the transistors. The LO's own edge delay gives only 38 mrad/V of PM at tt, so PM is taken at the output. The planted fault `tests/faults/q_gm_bias_finger.patch` draws the Q transconductor's bias sink as one finger, and the model's image suppression falls to 14.6 to 16.6 dB over the corners through the gain error that it reads. The other figures here are from `signoff run signoff/awaiq.toml`.
 
 ## Logic
 
